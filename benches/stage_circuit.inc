@@ -1,0 +1,21 @@
+* vasseg_stage with its supplies and driven inputs
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* Supplies
+vpvin pvin 0 {vdd}
+vavin avin 0 {vdd}
+vvddl vddl 0 {vlogic}
+ibias avin ibias 10u
+
+* Pwm and code through kit 1.8 V buffers
+vpwm pwm_source 0 pulse(0 {vlogic} 0 0.2n 0.2n {duty*period-0.2n} {period})
+xbuffer_pwm pwm_source 0 0 vddl vddl pwm sky130_fd_sc_hd__buf_2
+vcode0 code0_source 0 {vlogic*code0}
+vcode1 code1_source 0 {vlogic*code1}
+vcode2 code2_source 0 {vlogic*code2}
+xbuffer_en0 code0_source 0 0 vddl vddl en0 sky130_fd_sc_hd__buf_2
+xbuffer_en1 code1_source 0 0 vddl vddl en1 sky130_fd_sc_hd__buf_2
+xbuffer_en2 code2_source 0 0 vddl vddl en2 sky130_fd_sc_hd__buf_2
+
+xstage pvin avin vddl 0 pwm en0 en1 en2 ibias sw vasseg_stage

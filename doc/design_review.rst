@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan of Vasseg was reviewed against the specification before any circuit was drawn. The
+reviewers worked concrete cases by hand from the model cards and the sign-off command's
+documented behaviour, and reported only faults they could show. Each finding is listed below
+with the case that fails, how serious it is, what was changed, and the test or run that now
+covers it. Where that test does not exist yet, the row says so, and the missing part is listed
+in ``signoff/pending``.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Light load at tt, 10 mA, codes 001 and 111. Starting the inductor at the load current
+       puts the first period off by half the ripple, the duty trim lands Vout near 1.84 V,
+       and the capacitor's energy change over 100 periods exceeds the load energy.
+     - Serious
+     - The buck bench starts from the periodic steady state. The duty and the start
+       current are trimmed on short runs from the same start, the capacitor starts at
+       1.8 V and the inductor at its valley. ``vasseg/efficiency.py`` fails a run whose
+       stored energy moves by more than 1 % of the load energy.
+     - ``tests/test_efficiency.py`` (storage correction and the 1 % guard). The recorded
+       runs of code 001 at 10 mA with 5 and 400 settling periods in ``doc/design_notes.rst``.
+   * - R2
+     - ron at ss_hot. With 100 mA forced into sw, (Vin - Vsw)/I is -Rp, so the sum read
+       Rn - Rp.
+     - Serious
+     - The ron bench draws 100 mA out of sw in both phases. Rp = (Vin - Vsw)/I with pwm
+       high, Rn = -Vsw/I with pwm low, both printed with their sum.
+     - ``benches/ron.sp`` with ``vasseg/ron.py``, which fails on a negative part, and
+       ``tests/test_ron.py``. The comparison with the on-resistance tables is in the
+       datasheet notes.
+   * - R3
+     - Any run on the extracted unit. Merged fingers with nf = 1 fall outside every model
+       bin (they end at w = 1.01 mm), and driver fingers can move bins.
+     - Serious
+     - Every schematic device is written with nf and its total w, finger widths stay clear
+       of bin edges, and the tables are built at the chosen finger width. The merge script
+       will write the summed w with nf equal to the finger count.
+     - Schematic devices now. The merge script and its test come with the layout
+       (pending, ``finger_merge``).
+   * - R4
+     - A planted fault that removed only the NMOS fingers of one group-4 unit moved the
+       1:2:4 error by 7 to 10 %, under the 10 % limit.
+     - Serious
+     - The fault leaves a whole group-4 unit instance out of ``vasseg_stage``.
+     - The ``[[fault]]`` entry on ``spec:gate_charge_ratio`` (pending, ``planted_faults``).
+   * - R5
+     - A code register clocked by pwm would act in every run but was in none.
+     - Serious
+     - The register is dropped. The code is a static input in every bench, so the
+       specification has no logic rows.
+     - The function rows, whose benches drive en0 to en2 as static inputs through kit
+       buffers.
+   * - R6
+     - Power-up with vddl absent. Every level-shifter latch settles by mismatch, so a
+       PMOS group can stay on and Vout rings toward 4.5 V.
+     - Serious
+     - ``vasseg_sup`` holds every enable at 0 until vddl and ibias are both present, so
+       every power gate sits at its off rail.
+     - ``benches/sup.sp`` at the block level now. The powerup bench over every corner and
+       20 mismatch samples is pending (``powerup_bench``).
+   * - R7
+     - Level shifter at slow NMOS, 1.62 V in, against fast PMOS at 4.2 V and -40 C. A
+       shifter sized at 2.7 V does not flip, and a stuck pwm shifter holds the PMOS on.
+     - Serious
+     - ss_cold is at 4.2 V, and ``vasseg_ls`` is sized at the kit's ``fs`` contention
+       case.
+     - ``benches/ls.sp`` at ss_cold and at the ``fs`` case, run by hand. The crossings
+       run is pending (``crossings``).
+   * - R8
+     - Falling edge at ss_hot. A fixed-current delay shrinks at 2.7 V, the PMOS gate's
+       slower travel costs about 0.7 ns, and 0.5 ns of driver skew left about 0.3 ns.
+     - Serious
+     - The generator's gap is set at the 2.7 V corners, driver matching is stated at the
+       0.5 V crossings (within 0.3 ns), and each final stage turns off faster than it
+       turns on.
+     - The dead-time rows at every corner and with mismatch, with the generator's own
+       gap printed beside them (``benches/deadtime.sp`` and ``vasseg/deadtime.py``).
+   * - R9
+     - Four 100-period runs in one deck took 14 to 28 minutes against the 30-minute bench
+       limit.
+     - Serious
+     - lightload is a command bench that runs its codes as separate single-thread
+       ngspice processes side by side, and long benches set ``minutes`` at about twice
+       their measured time.
+     - CI's own time, with each bench's time recorded in the README.
+   * - R10
+     - A planted fault in a drawn block can't reach the netlist that its row simulates.
+     - Serious
+     - Both circuit faults sit in ``vasseg_stage``, which stays a schematic.
+     - The faults check (pending, ``planted_faults``).
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - On-resistance per width was overstated about 2x, so widths and gate charge were
+       too large.
+     - Sizes come from the tables of ``vasseg/tables.py`` at the chosen finger width.
+     - The ron and gatecharge rows.
+   * - The loss budget was stated at ss_hot only, while gate and switch-node losses grow
+       with Vin squared at 4.2 V.
+     - The efficiency rows hold every corner.
+     - The efficiency row at ss_cold and ff_hot.
+   * - The light-load estimate left out the switch-node charge, which does not shrink
+       with the code.
+     - Estimate corrected. The gain is measured, not estimated.
+     - The light_load_gain row.
+   * - No bench measured the switch-node charge that the model needs.
+     - The model bench will run a C-V sweep of sw at code 000.
+     - Pending with the model (``model``, ``model_bench``).
+   * - Net leakage into sw is worst with fast NMOS and slow PMOS at 125 C and 4.2 V,
+       which is no corner.
+     - The leakage bench prints the pvin and vss parts, and the ``sf`` case is a
+       recorded crossing.
+     - The switch_leakage row (stretch). The crossing is pending (``crossings``).
+   * - No run changes the code during switching.
+     - A code-step run will show the runt gate pulses that it can give.
+     - Pending (``code_step``).
+   * - About 100 mA flows in the NMOS body diode during each dead time.
+     - The NMOS array gets an n-well collector ring on avin, and the level shifters are
+       placed away from it.
+     - Pending with the layout (``layout_vasseg_unit``).
+
+Found sound
+-----------
+
+Signal polarities through the NAND and NOR drivers, disabled gates at their off rails, the
+efficiency accounting (pvin, avin and vddl counted, ibias drawn from avin, the capacitor's
+energy taken inside its ESR), device voltages at 4.2 V with sw from -0.8 to 5.0 V, Miller
+turn-on bumps of 0.1 to 0.2 V, ss_hot at 2.7 V as the worst case of the on-resistance row, and
+the driver current against 3 mA.
