@@ -23,7 +23,7 @@ Vasseg dead time at the power gates, code 111, 100 mA
 
 .control
 set num_threads=1
-save v(pvin) v(xstage.phase_p) v(xstage.phase_nb) v(xstage.xunit1.gp) v(xstage.xunit2.gp) v(xstage.xunit3.gp) v(xstage.xunit4.gp) v(xstage.xunit5.gp) v(xstage.xunit6.gp) v(xstage.xunit7.gp) v(xstage.xunit1.gn) v(xstage.xunit2.gn) v(xstage.xunit3.gn) v(xstage.xunit4.gn) v(xstage.xunit5.gn) v(xstage.xunit6.gn) v(xstage.xunit7.gn)
+save v(pvin) v(xstage.phase_p) v(xstage.phase_nb) v(xstage.xunit1.gate_p) v(xstage.xunit2.gate_p) v(xstage.xunit3.gate_p) v(xstage.xunit4.gate_p) v(xstage.xunit5.gate_p) v(xstage.xunit6.gate_p) v(xstage.xunit7.gate_p) v(xstage.xunit1.gate_n) v(xstage.xunit2.gate_n) v(xstage.xunit3.gate_n) v(xstage.xunit4.gate_n) v(xstage.xunit5.gate_n) v(xstage.xunit6.gate_n) v(xstage.xunit7.gate_n)
 
 * Start near the steady state
 * The duty and valley current are the lossless estimates, which is close enough for
@@ -42,20 +42,20 @@ tran 0.05n $&t_stop uic
 let vpvin = v(pvin)
 let phase_p = v(xstage.phase_p)
 let phase_nb = v(xstage.phase_nb)
-let gp1 = v(xstage.xunit1.gp)
-let gp2 = v(xstage.xunit2.gp)
-let gp3 = v(xstage.xunit3.gp)
-let gp4 = v(xstage.xunit4.gp)
-let gp5 = v(xstage.xunit5.gp)
-let gp6 = v(xstage.xunit6.gp)
-let gp7 = v(xstage.xunit7.gp)
-let gn1 = v(xstage.xunit1.gn)
-let gn2 = v(xstage.xunit2.gn)
-let gn3 = v(xstage.xunit3.gn)
-let gn4 = v(xstage.xunit4.gn)
-let gn5 = v(xstage.xunit5.gn)
-let gn6 = v(xstage.xunit6.gn)
-let gn7 = v(xstage.xunit7.gn)
+let gp1 = v(xstage.xunit1.gate_p)
+let gp2 = v(xstage.xunit2.gate_p)
+let gp3 = v(xstage.xunit3.gate_p)
+let gp4 = v(xstage.xunit4.gate_p)
+let gp5 = v(xstage.xunit5.gate_p)
+let gp6 = v(xstage.xunit6.gate_p)
+let gp7 = v(xstage.xunit7.gate_p)
+let gn1 = v(xstage.xunit1.gate_n)
+let gn2 = v(xstage.xunit2.gate_n)
+let gn3 = v(xstage.xunit3.gate_n)
+let gn4 = v(xstage.xunit4.gate_n)
+let gn5 = v(xstage.xunit5.gate_n)
+let gn6 = v(xstage.xunit6.gate_n)
+let gn7 = v(xstage.xunit7.gate_n)
 set wr_vecnames
 set wr_singlescale
 wrdata deadtime.dat vpvin phase_p phase_nb gp1 gp2 gp3 gp4 gp5 gp6 gp7 gn1 gn2 gn3 gn4 gn5 gn6 gn7
