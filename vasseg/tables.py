@@ -18,7 +18,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "tables"
 KIT_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 PARALLEL_JOBS = 2
-TIMEOUT_S = 600
 
 # name: (kit section, Vin, temperature)
 CORNERS = {
@@ -153,11 +152,8 @@ def run_ngspice(name, deck, data_files=()):
         folder = pathlib.Path(folder)
         shutil.copy(ROOT / ".spiceinit", folder / ".spiceinit")
         (folder / "deck.sp").write_text(deck)
-        try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                    text=True, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise TableError(f"{name}: ngspice ran longer than {TIMEOUT_S} s")
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True)
         log = result.stdout + result.stderr
         if result.returncode != 0:
             raise TableError(f"{name}: ngspice exited with {result.returncode}\n{log[-2000:]}")
