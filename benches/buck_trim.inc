@@ -18,50 +18,77 @@ let duty = (vout_target + 0.7*iload)/vdd
 let il0 = iload - (vdd - vout_target)*duty*period/(2*inductance)
 let trim_stop = 6*period
 let trim_end = trim_stop + 10e-9
+let valley_time2 = 2*period
+let valley_time3 = 3*period
+let valley_time4 = 4*period
+let valley_time5 = 5*period
 let tolerance_drift = iload/5000
-let tolerance_mean = iload/200
-let duty_last = 0
-let drift_last = 0
+let tolerance_mean = iload/400
+let duty_step = 0.002
+let il0_step = 0.002
 let runs = 0
 let settled = 0
 
 * Trim loop
 * Each short run starts from the same state as the measured one and looks at periods 2 to 6.
-* The duty is moved until the inductor valley stops drifting, and the start current until
-* the mean inductor current equals the load current, so the capacitor holds vout_target.
-while runs < 12
+* It gives two errors: the drift of the inductor valley (a least-squares slope over six
+* valleys) and the mean inductor current less the load current. Both depend on the duty and
+* on the start current, strongly so at low codes, where the inductor relaxes within a few
+* periods. So the first three runs measure the two-by-two Jacobian by moving each in turn,
+* and Newton steps with it follow. The tolerances keep the stored-energy change of the
+* measured window near half of the 1 % that the efficiency measurement accepts.
+let duty_base = duty
+let il0_base = il0
+while runs < 16
   alterparam duty = $&duty
   alterparam il0 = $&il0
   reset
   tran 0.5n $&trim_end uic
-  meas tran valley_first find i(l1) at=$&period
-  meas tran valley_last find i(l1) at=$&trim_stop
+  meas tran valley1 find i(l1) at=$&period
+  meas tran valley2 find i(l1) at=$&valley_time2
+  meas tran valley3 find i(l1) at=$&valley_time3
+  meas tran valley4 find i(l1) at=$&valley_time4
+  meas tran valley5 find i(l1) at=$&valley_time5
+  meas tran valley6 find i(l1) at=$&trim_stop
   meas tran il_mean avg i(l1) from=$&period to=$&trim_stop
   meas tran vout_mean avg v(out) from=$&period to=$&trim_stop
-  set valley_first = "$&valley_first"
-  set valley_last = "$&valley_last"
+  let fit = (-2.5*valley1 - 1.5*valley2 - 0.5*valley3 + 0.5*valley4 + 1.5*valley5 + 2.5*valley6)/17.5
+  set drift = "$&fit"
   set il_mean = "$&il_mean"
   set vout_mean = "$&vout_mean"
   destroy all
   let runs = runs + 1
-  let drift = ($valley_last - $valley_first)/5
-  let mean_error = $vout_mean*iload/vout_target - $il_mean
+  let drift = $drift
+  let mean_error = $il_mean - $vout_mean*iload/vout_target
   echo "trim run $&runs: duty $&duty, start $&il0 A, drift $&drift A per period, mean error $&mean_error A"
-  if abs(drift) < tolerance_drift & abs(mean_error) < tolerance_mean
-    let settled = 1
-    break
+
+  if runs = 1
+    let drift_base = drift
+    let mean_base = mean_error
+    let duty = duty_base + duty_step
   end
-  let il0 = il0 + mean_error
-  let step = slope
-  if runs > 1
-    let step = (drift - drift_last)/(duty - duty_last)
-    if step < slope/4 | step > slope*4
-      let step = slope
+  if runs = 2
+    let j11 = (drift - drift_base)/duty_step
+    let j21 = (mean_error - mean_base)/duty_step
+    let duty = duty_base
+    let il0 = il0_base + il0_step
+  end
+  if runs = 3
+    let j12 = (drift - drift_base)/il0_step
+    let j22 = (mean_error - mean_base)/il0_step
+    let determinant = j11*j22 - j12*j21
+    let drift = drift_base
+    let mean_error = mean_base
+    let il0 = il0_base
+  end
+  if runs >= 3
+    if abs(drift) < tolerance_drift & abs(mean_error) < tolerance_mean
+      let settled = 1
+      break
     end
+    let duty = duty - (j22*drift - j12*mean_error)/determinant
+    let il0 = il0 - (j11*mean_error - j21*drift)/determinant
   end
-  let duty_last = duty
-  let drift_last = drift
-  let duty = duty - drift/step
 end
 if settled = 0
   echo "buck: the trim did not settle in $&runs runs"

@@ -19,3 +19,7 @@ xbuffer_en1 code1_source 0 0 vddl vddl en1 sky130_fd_sc_hd__buf_2
 xbuffer_en2 code2_source 0 0 vddl vddl en2 sky130_fd_sc_hd__buf_2
 
 xstage pvin avin vddl 0 pwm en0 en1 en2 ibias sw vasseg_stage
+
+* The bias line's decoupling gate takes about 60 ns to charge from 0 V, and the supervisor
+* holds every segment off until then. Benches that skip the operating point start it charged.
+.ic v(xstage.nbias)=1.2
