@@ -1,6 +1,6 @@
 Vasseg buck bench at 100 mA, code 111
 .param vdd=3.6 vlogic=1.8
-.param code0=1 code1=1 code2=1 iload=0.1 vout_target=1.8 settle=5
+.param code0=1 code1=1 code2=1 iload=0.1 vout_target=1.8 settle=20
 .param period=250n duty=0.5 il0={iload} vc0={vout_target}
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 

@@ -16,27 +16,31 @@ save v(pvin) v(avin) v(vddl) v(out) v(cap) i(vpvin) i(vavin) i(vvddl) i(vsense) 
 let slope = vdd*period/inductance
 let duty = (vout_target + 0.7*iload)/vdd
 let il0 = iload - (vdd - vout_target)*duty*period/(2*inductance)
-let trim_stop = 6*period
+let trim_start = 15*period
+let trim_stop = 20*period
 let trim_end = trim_stop + 10e-9
-let valley_time2 = 2*period
-let valley_time3 = 3*period
-let valley_time4 = 4*period
-let valley_time5 = 5*period
-let tolerance_drift = iload/5000
-let tolerance_mean = iload/400
+let valley_time2 = 16*period
+let valley_time3 = 17*period
+let valley_time4 = 18*period
+let valley_time5 = 19*period
+let tolerance_drift = iload/1000
+let tolerance_mean = iload/200
 let duty_step = 0.002
 let il0_step = 0.002
 let runs = 0
 let settled = 0
 
 * Trim loop
-* Each short run starts from the same state as the measured one and looks at periods 2 to 6.
+* Each short run starts from the same state as the measured one and looks at periods 16 to
+* 20. Earlier periods are left out because the stage relaxes for about 15 periods after the
+* start, which at 10 mA moved the mean inductor current by 0.2 mA after the trim had settled.
 * It gives two errors: the drift of the inductor valley (a least-squares slope over six
 * valleys) and the mean inductor current less the load current. Both depend on the duty and
 * on the start current, strongly so at low codes, where the inductor relaxes within a few
 * periods. So the first three runs measure the two-by-two Jacobian by moving each in turn,
-* and Newton steps with it follow. The tolerances keep the stored-energy change of the
-* measured window near half of the 1 % that the efficiency measurement accepts.
+* and Newton steps with it follow. The tolerances sit just above the numerical noise of the
+* short runs (about 10 uA a period of drift at 10 mA), and the stored-energy guard of the
+* efficiency measurement judges the result.
 let duty_base = duty
 let il0_base = il0
 while runs < 16
@@ -44,14 +48,14 @@ while runs < 16
   alterparam il0 = $&il0
   reset
   tran 0.5n $&trim_end uic
-  meas tran valley1 find i(l1) at=$&period
+  meas tran valley1 find i(l1) at=$&trim_start
   meas tran valley2 find i(l1) at=$&valley_time2
   meas tran valley3 find i(l1) at=$&valley_time3
   meas tran valley4 find i(l1) at=$&valley_time4
   meas tran valley5 find i(l1) at=$&valley_time5
   meas tran valley6 find i(l1) at=$&trim_stop
-  meas tran il_mean avg i(l1) from=$&period to=$&trim_stop
-  meas tran vout_mean avg v(out) from=$&period to=$&trim_stop
+  meas tran il_mean avg i(l1) from=$&trim_start to=$&trim_stop
+  meas tran vout_mean avg v(out) from=$&trim_start to=$&trim_stop
   let fit = (-2.5*valley1 - 1.5*valley2 - 0.5*valley3 + 0.5*valley4 + 1.5*valley5 + 2.5*valley6)/17.5
   set drift = "$&fit"
   set il_mean = "$&il_mean"

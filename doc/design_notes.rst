@@ -96,3 +96,36 @@ Control-block measures under batch mode
    ``.meas`` results and ``.param`` values are not visible inside ``.control`` in a batch
    run. Benches measure with ``meas`` inside the control block, and pass parameters in with
    ``.csparam``.
+
+Overlapping phases on short pulses
+   With two-input NAND and NOR gates in the dead-time generator, a pwm_v low pulse of about
+   2.6 ns let the outputs overlap for 0.2 ns at tt, because the delayed phase_nb was still
+   high when pwm_v came back. The gates became three-input, each also taking the other
+   side's output directly, and the phase_nb ramp is now reset two stages ahead of phase_nb.
+   In a sweep of 0.8 to 6 ns pulses at the five corners (block bench, scratch deck) the
+   outputs then stayed at least 0.69 V away from overlapping.
+
+Kick on the bias line
+   At each edge the starved tail nodes jump about 2 V and couple onto nbias. The kick
+   reached 110 to 150 mV and shortened the gaps by about 0.4 ns. A gate of about 0.4 pF on
+   nbias holds it to about 50 mV.
+
+Buck trim lost its start state
+   The first light-load trims did not settle, because moving the inductor's start current
+   changed nothing. The bias decoupling gate takes about 60 ns to charge from 0 V, and the
+   supervisor held every segment off until then, so the inductor current ran through the
+   body diodes and forgot its start value. The benches that skip the operating point now
+   start nbias charged.
+
+Buck trim oscillated at low codes
+   A secant step on the duty alone oscillated at 10 mA. At low codes the on-resistance is
+   high enough that the inductor relaxes within a few periods, so the drift depends on the
+   start current as much as on the duty. The trim now measures the two-by-two Jacobian in
+   its first three runs and takes Newton steps with it. It settles in four to six runs.
+
+Short trim runs missed a slow relaxation
+   At 10 mA and code 010 the trim settled on periods 2 to 6, but over the measured window
+   the capacitor lost 0.46 mV, the stored energy moved by 1.89 % of the load energy, and the
+   efficiency measurement rightly failed the run. The inductor valley kept moving by 0.2 mA
+   between periods 6 and 20 before it stayed put. The trim now judges periods 16 to 20 and
+   the window starts after 20 periods.

@@ -91,7 +91,7 @@ def main(argv=None):
     parser.add_argument("--dir", help="work folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--codes", nargs="+", default=list(CODES))
     parser.add_argument("--load", type=float, default=0.01, help="load current in A")
-    parser.add_argument("--settle", type=int, default=5, help="periods before the measured window")
+    parser.add_argument("--settle", type=int, default=20, help="periods before the measured window")
     args = parser.parse_args(argv)
     try:
         efficiencies = run_codes(run_folder(args.dir), args.codes, args.load, args.settle)
