@@ -38,9 +38,8 @@ let settled = 0
 * valleys) and the mean inductor current less the load current. Both depend on the duty and
 * on the start current, strongly so at low codes, where the inductor relaxes within a few
 * periods. So the first three runs measure the two-by-two Jacobian by moving each in turn,
-* and Newton steps with it follow. The tolerances sit just above the numerical noise of the
-* short runs (about 10 uA a period of drift at 10 mA), and the stored-energy guard of the
-* efficiency measurement judges the result.
+* and Newton steps with it follow. The stored-energy guard of the efficiency measurement
+* judges the result.
 let duty_base = duty
 let il0_base = il0
 while runs < 16

@@ -37,7 +37,7 @@ reset
 * Third period measured
 let t_start = 2*period
 let t_stop = 3*period
-tran 0.05n $&t_stop uic
+tran 0.5n $&t_stop uic
 
 let vpvin = v(pvin)
 let phase_p = v(xstage.phase_p)

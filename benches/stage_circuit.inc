@@ -2,6 +2,10 @@
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* Gear integration, because the trapezoidal rule left enough numerical noise in the inductor
+* current (about 10 uA a period at 10 mA) to fail the light-load steady-state guard
+.option method=gear
+
 * Supplies
 vpvin pvin 0 {vdd}
 vavin avin 0 {vdd}

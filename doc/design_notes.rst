@@ -129,3 +129,20 @@ Short trim runs missed a slow relaxation
    efficiency measurement rightly failed the run. The inductor valley kept moving by 0.2 mA
    between periods 6 and 20 before it stayed put. The trim now judges periods 16 to 20 and
    the window starts after 20 periods.
+
+Numerical noise in the inductor current
+   Even when judged after period 15, code 010 at 10 mA failed the guard (2.25 %), because
+   its inductor valley jumped by about 0.1 mA near period 25 and the capacitor then lost
+   6 uV a period. With the trapezoidal rule the short runs' drift also changed by about
+   10 uA a period between runs that differed by less than the duty step could explain. The
+   same deck with Gear integration settled in four trim runs and moved the stored energy by
+   0.098 % (efficiency 93.19 %, a scratch run of the light-load deck at tt). Every stage
+   bench now uses Gear integration.
+
+Dead-time runs stalled at 4.2 V
+   In the first whole sign-off run the deadtime bench stopped at ss_cold and ff_hot with
+   "timestep too small" at 0.5 ps, and its mismatch samples at those corners ran past their
+   time-out. The deck asked for a 0.05 ns step from a start in which every inner node is at
+   0 V and the supplies are at 4.2 V. With the 0.5 ns step of the buck bench, whose
+   adaptive steps still resolve every gate edge, the 21 runs of each corner finish in under
+   two minutes.
