@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/vasseg.toml
 
-.PHONY: all tables test buck signoff settling clean
+.PHONY: all tables test buck signoff times settling clean
 
 all: tables
 
@@ -17,6 +17,9 @@ buck:
 
 signoff:
 	signoff run $(CONFIG)
+
+times:
+	$(PYTHON) -m vasseg.bench_times
 
 # Light load at code 001 with 5 and with 400 periods before the window (design review R1)
 settling:

@@ -48,6 +48,29 @@ five corners. From its run made while sizing (``make tables``, schematic devices
 With 1.2 mm of NMOS and 2.4 mm of PMOS a unit, Rp + Rn at code 111 is 1.07 ohm of devices
 at ss_hot. A width ratio of 1.92 gives the least gate charge for a given sum, so we kept 2.
 
+Settling of the light-load run
+------------------------------
+
+The design review asks that a light-load run from the trimmed steady state does not depend on
+how long the stage ran before the window. We ran code 001 at 10 mA, 3.6 V and tt, schematic,
+once with 5 and once with 400 periods before the 100 measured periods (``make settling``,
+outside CI, with the benches as committed here).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Periods before the window
+     - Efficiency (%)
+     - Stored-energy change (% of load energy)
+   * - 5
+     - 93.456
+     - 0.276
+   * - 400
+     - 93.450
+     - 0.021
+
+The two agree within 0.006 points, well inside the 0.3 points that the review asks for.
+
 Failures and fixes
 ------------------
 
