@@ -38,8 +38,8 @@ Serious findings
      - The ron bench draws 100 mA out of sw in both phases. Rp = (Vin - Vsw)/I with pwm
        high, Rn = -Vsw/I with pwm low, both printed with their sum.
      - ``benches/ron.sp`` with ``vasseg/ron.py``, which fails on a negative part, and
-       ``tests/test_ron.py``. The comparison with the on-resistance tables is in the
-       datasheet notes.
+       ``tests/test_ron.py``. In CI 4e9d417 at ss_hot, Rp = 0.732 ohm and Rn = 0.492 ohm,
+       within 4 % of the tables' 0.663 and 0.435 ohm plus the straps' 0.078 ohm each.
    * - R3
      - Any run on the extracted unit. Merged fingers with nf = 1 fall outside every model
        bin (they end at w = 1.01 mm), and driver fingers can move bins.

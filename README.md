@@ -20,10 +20,26 @@ out.
 
 ## Results
 
-Every figure below comes from ngspice on the schematic (no layout is drawn yet), in the run
-named beside it. "CI" is the whole `signoff run signoff/vasseg.toml` recorded below.
+Every figure below comes from ngspice on the schematic, since no layout is drawn yet, in the
+run named beside it.
 
-RESULTS_TABLE
+| Figure | Limit | Value | Corner | From | Run |
+|---|---|---|---|---|---|
+| Efficiency at 100 mA, code 111 | at least 85 % (stretch 90 %) | 94.02 % worst, 94.91 % at tt | ff_hot worst | schematic | CI 4e9d417 |
+| Vout error at 100 mA, code 111 | at most 2 % | 0.0086 % worst, 0.0021 % at tt | ff_hot worst | schematic | CI 4e9d417 |
+| Light-load gain at 10 mA, 3.6 V (code 001 93.46 %, code 111 85.98 %) | at least 3 points | 7.48 points | tt | schematic | CI 4e9d417 |
+| Dead time before sw rises | 0.5 to 5 ns | 2.21 to 2.81 ns | ff_cold to ff_hot | schematic | CI 4e9d417 |
+| Dead time before sw falls | 0.5 to 5 ns | 2.31 to 3.12 ns | ff_cold to ff_hot | schematic | CI 4e9d417 |
+| Dead time before sw rises, 20 mismatch samples a corner | 0.5 to 5 ns | 2.13 to 2.87 ns | every corner | schematic | CI 4e9d417 |
+| Dead time before sw falls, 20 mismatch samples a corner | 0.5 to 5 ns | 2.24 to 3.18 ns | every corner | schematic | CI 4e9d417 |
+| Rp + Rn at code 111, routing included (Rp 0.732, Rn 0.492 ohm) | at most 1.5 ohm | 1.224 ohm | ss_hot | schematic | CI 4e9d417 |
+| Gate charge error from 1:2:4 (group 1 is 26.5 pC) | at most 10 % | 1.02 % | tt | schematic | CI 4e9d417 |
+| Driver, level-shifter and bias current from Vin | at most 3 mA | 0.779 mA | tt | schematic | CI 4e9d417 |
+| Leakage into sw at Vin/2, every segment off (stretch) | at most 1 uA | 1.58 uA, missed | ff_hot (0.32 uA at ss_hot) | schematic | CI 4e9d417 |
+| Model against transistors | at most 2 points | not built yet | tt | | |
+
+"CI 4e9d417" is the whole `signoff run signoff/vasseg.toml` made by `.ci/run` on a clean
+clone of commit 4e9d417, which ended in SIGNOFF OPEN with only the model row open.
 
 The rows that are not met yet, and every part of the specification that is not built yet, are
 listed in `signoff/pending`, which CI prints at the end of each run.
@@ -87,7 +103,23 @@ as four single-thread ngspice processes side by side.
 | current | vin_ma | mean avin current over 20 periods, code 111, 100 mA |
 | leakage | switch_ua, pvin_ua, vss_ua | code 000, sw held at Vin/2 |
 
-CPU_TABLE
+### Bench times
+
+The whole sign-off run took 7.3 minutes on 8 cores (56 CPU-minutes in all), in CI 4e9d417.
+The times below come from `make times` on that run, which reads the start and end of each run
+folder. Each buck run is one single-thread ngspice process. The lightload figure is the wall
+time of its command, which runs four such processes side by side. On a 2-core machine the
+whole run should take about 30 minutes.
+
+| Bench | Runs | Sum of run times (min) | Longest run (min) |
+|---|---|---|---|
+| buck | 5 | 33.9 | 7.0 |
+| lightload | 1 | 6.8 (four processes) | 6.8 |
+| deadtime | 105 | 13.8 | 0.2 |
+| current | 1 | 0.5 | 0.5 |
+| gatecharge | 1 | 0.4 | 0.4 |
+| ron | 1 | 0.1 | 0.1 |
+| leakage | 2 | 0.1 | 0.0 |
 
 ## Documents
 
