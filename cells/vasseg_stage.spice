@@ -26,8 +26,9 @@ xunit6 phase_p phase_nb en_2 enb_2 dp dn pvin avin vss vasseg_unit
 xunit7 phase_p phase_nb en_2 enb_2 dp dn pvin avin vss vasseg_unit
 
 * Routing to the switch pad
-* Each strap is metal 5 at 1.82 squares, 50 mohm at the model's 30 C reference. It follows
-* the kit's sheet resistance and temperature coefficient, so it reads about 70 mohm at ss_hot.
+* Each strap is metal 5 at 1.82 squares, 50 mohm at 27 C (ngspice ignores the model's tref).
+* It follows the kit's sheet resistance and temperature coefficient, so it reads about
+* 78 mohm at ss_hot.
 rroute_p dp sw sky130_fd_pr__res_generic_m5 w=50 l=90.9
 rroute_n dn sw sky130_fd_pr__res_generic_m5 w=50 l=90.9
 
