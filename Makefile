@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/vasseg.toml
 
-.PHONY: all tables test buck signoff times settling clean
+.PHONY: all tables test buck blocks signoff times settling clean
 
 all: tables
 
@@ -14,6 +14,10 @@ test:
 
 buck:
 	signoff sim $(CONFIG) buck --corner tt
+
+# Block benches at tt, run by hand while designing
+blocks:
+	for bench in ls sup dtg unit; do ngspice -b benches/$$bench.sp | grep ' = ' || exit 1; done
 
 signoff:
 	signoff run $(CONFIG)

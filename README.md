@@ -58,7 +58,8 @@ make buck     # the buck bench at typical: prints efficiency_pct and vout_error_
 make test     # installs the Python requirements and runs the tests of the measurement code
 ```
 
-`make signoff` runs every check and every corner, and `bash .ci/run` does what CI does.
+`make signoff` runs every check and every corner, `make blocks` runs the four block benches at
+tt, and `bash .ci/run` does what CI does.
 
 ## Layout of the repository
 
