@@ -13,7 +13,6 @@ set num_threads=1
 save v(pvin) v(avin) v(vddl) v(out) v(cap) i(vpvin) i(vavin) i(vvddl) i(vsense) i(l1)
 
 * Trim set-up
-let slope = vdd*period/inductance
 let duty = (vout_target + 0.7*iload)/vdd
 let il0 = iload - (vdd - vout_target)*duty*period/(2*inductance)
 let trim_start = 15*period

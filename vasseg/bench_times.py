@@ -7,8 +7,13 @@ import sys
 
 def run_seconds(folder):
     """Seconds from the run's command file to the last file it wrote."""
-    start = os.path.getmtime(os.path.join(folder, "run.log.cmd" if os.path.exists(
-        os.path.join(folder, "run.log.cmd")) else "command.log.cmd"))
+    # A deck's run leaves run.log.cmd, a command bench's run command.log.cmd
+    for name in ("run.log.cmd", "command.log.cmd"):
+        if os.path.exists(os.path.join(folder, name)):
+            start = os.path.getmtime(os.path.join(folder, name))
+            break
+    else:
+        raise SystemExit(f"bench_times: {folder} has no command file")
     end = max(os.path.getmtime(os.path.join(root, name))
               for root, _, names in os.walk(folder) for name in names)
     return end - start
