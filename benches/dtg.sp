@@ -20,7 +20,7 @@ Xshifter2_n pwm_v pwm_mid 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.5
 Xshifter2_p pwm_v pwm_mid shifter_supply shifter_supply sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * generator loaded by seven unit drivers and their wiring on each phase
-Xgenerator pwm_v ibias phase_p phase_nb nbias avin 0 vasseg_dtg
+Xgenerator pwm_v ibias phase_p phase_nb avin 0 vasseg_dtg
 Cload_p phase_p 0 0.25p
 Cload_nb phase_nb 0 0.25p
 

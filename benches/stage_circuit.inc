@@ -26,4 +26,4 @@ xstage pvin avin vddl 0 pwm en0 en1 en2 ibias sw vasseg_stage
 
 * The bias line's decoupling gate takes about 60 ns to charge from 0 V, and the supervisor
 * holds every segment off until then. Benches that skip the operating point start it charged.
-.ic v(xstage.nbias)=1.2
+.ic v(ibias)=1.2

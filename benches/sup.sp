@@ -19,11 +19,11 @@ Vvddl vddl 0 pwl(0 0 15u 0 25u {vlogic} 30u {vlogic} 30.1u 0 35u 0 35.01u {vlogi
 Vsupervisor avin avin_supervisor 0
 
 * bias as in the dead-time generator
-Ibias avin nbias 10u
-Xbias_diode nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=3 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Ibias avin ibias 10u
+Xbias_diode ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=3 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * Level-shifter outputs are held high, their worst power-up state with vddl absent.
-Xsupervisor avin avin avin nbias en0 en1 en2 enb0 enb1 enb2 vddl avin_supervisor 0 vasseg_sup
+Xsupervisor avin avin avin ibias en0 en1 en2 enb0 enb1 enb2 vddl avin_supervisor 0 vasseg_sup
 
 * unit inputs, 1, 2 and 4 per bit
 Xload_en0 en0 avin 0 unit_input

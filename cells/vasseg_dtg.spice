@@ -1,17 +1,14 @@
 * Break-before-make dead-time generator with current-starved delays
 
-.subckt vasseg_dtg pwm_v ibias phase_p phase_nb nbias avin vss
+.subckt vasseg_dtg pwm_v ibias phase_p phase_nb avin vss
 
 * bias mirror
-* ibias and nbias are one net. A subcircuit can't join two of its ports without an element,
-* so a short metal 1 strap joins them, as the wire does in layout.
-Rbias_strap ibias nbias sky130_fd_pr__res_generic_m1 w=0.5 l=1
 * l = 3 for matching, 10 uA at about 1.2 V
-Xbias_diode nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=3 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-* The starved tails jump by about 2 V at every edge and kick nbias through the overlap
+Xbias_diode ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=3 nf=2 ad=0.56 as=1.16 pd=4.56 ps=9.16
+* The starved tails jump by about 2 V at every edge and kick ibias through the overlap
 * capacitance of the starving devices. About 0.4 pF of gate holds the kick to about 50 mV.
 * Without it the kick reached 150 mV and shortened both gaps by about 0.37 ns at tt.
-Xbias_decap vss nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=6 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
+Xbias_decap vss ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=6 nf=4 ad=3.36 as=5.16 pd=25.12 ps=37.72
 
 * phase_nb delay, starved on its rising edge
 * The ramp is reset from drive_nb1, two stages ahead of phase_nb, so that late_nb falls with
@@ -21,7 +18,7 @@ Xramp_nb_up ramp_nb drive_nb1 avin avin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 n
 * switch only, the starving device sets the current
 Xramp_nb_down ramp_nb phase_nb tail_nb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2x the diode, 20 uA
-Xstarve_nb tail_nb nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=3 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+Xstarve_nb tail_nb ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=3 nf=4 ad=1.12 as=1.72 pd=9.12 ps=13.72
 * about 13 fF of gate, sets the gap
 Xload_nb vss ramp_nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * 2x the NMOS, trip point near avin/2
@@ -42,7 +39,7 @@ Xramp_p_up ramp_p sense_pb avin avin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
 * same as ramp_nb_down
 Xramp_p_down ramp_p sense_pb tail_p vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * same as starve_nb
-Xstarve_p tail_p nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=3 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+Xstarve_p tail_p ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=3 nf=4 ad=1.12 as=1.72 pd=9.12 ps=13.72
 * same as load_nb
 Xload_p vss ramp_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * same as late_nb_up
@@ -76,22 +73,22 @@ Xbuffer_p1_up drive_p1 nand_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 n
 * unit NMOS
 Xbuffer_p1_down drive_p1 nand_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * taper 2
-Xbuffer_p2_up drive_p2 drive_p1 avin avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+Xbuffer_p2_up drive_p2 drive_p1 avin avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.12 as=2.32 pd=8.56 ps=17.16
 * taper 2
 Xbuffer_p2_down drive_p2 drive_p1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.25 pF in about 0.35 ns at tt
-Xbuffer_p3_up phase_p drive_p2 avin avin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+Xbuffer_p3_up phase_p drive_p2 avin avin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=4 ad=2.24 as=3.44 pd=17.12 ps=25.72
 * 0.25 pF in about 0.35 ns at tt
-Xbuffer_p3_down phase_p drive_p2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+Xbuffer_p3_down phase_p drive_p2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.12 as=2.32 pd=8.56 ps=17.16
 
 * phase_nb is pwm_v or phase_p or late_p
 * raw phase_p input as in the NAND
 * 4x the unit NMOS, kept small to load pwm_v lightly
-Xnor_up_pwm nor_stack1 pwm_v avin avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+Xnor_up_pwm nor_stack1 pwm_v avin avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.12 as=2.32 pd=8.56 ps=17.16
 * same as nor_up_pwm
-Xnor_up_phase nor_stack2 phase_p nor_stack1 avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+Xnor_up_phase nor_stack2 phase_p nor_stack1 avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.12 as=2.32 pd=8.56 ps=17.16
 * same as nor_up_pwm
-Xnor_up_late nor_nb late_p nor_stack2 avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+Xnor_up_late nor_nb late_p nor_stack2 avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.12 as=2.32 pd=8.56 ps=17.16
 * unit NMOS
 Xnor_down_pwm nor_nb pwm_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * same as nor_down_pwm
@@ -105,12 +102,12 @@ Xbuffer_nb1_up drive_nb1 nor_nb avin avin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 * same as buffer_p1_down
 Xbuffer_nb1_down drive_nb1 nor_nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * same as buffer_p2_up
-Xbuffer_nb2_up drive_nb2 drive_nb1 avin avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+Xbuffer_nb2_up drive_nb2 drive_nb1 avin avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.12 as=2.32 pd=8.56 ps=17.16
 * same as buffer_p2_down
 Xbuffer_nb2_down drive_nb2 drive_nb1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same as buffer_p3_up
-Xbuffer_nb3_up phase_nb drive_nb2 avin avin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+Xbuffer_nb3_up phase_nb drive_nb2 avin avin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=4 ad=2.24 as=3.44 pd=17.12 ps=25.72
 * same as buffer_p3_down
-Xbuffer_nb3_down phase_nb drive_nb2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+Xbuffer_nb3_down phase_nb drive_nb2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.12 as=2.32 pd=8.56 ps=17.16
 
 .ends vasseg_dtg

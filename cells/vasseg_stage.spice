@@ -9,8 +9,8 @@ xls_en1 en1 en_ls1 en_lsb1 vddl avin vss vasseg_ls
 xls_en2 en2 en_ls2 en_lsb2 vddl avin vss vasseg_ls
 
 * Dead time and supervisor
-xdtg pwm_v ibias phase_p phase_nb nbias avin vss vasseg_dtg
-xsup en_ls0 en_ls1 en_ls2 nbias en_0 en_1 en_2 enb_0 enb_1 enb_2 vddl avin vss vasseg_sup
+xdtg pwm_v ibias phase_p phase_nb avin vss vasseg_dtg
+xsup en_ls0 en_ls1 en_ls2 ibias en_0 en_1 en_2 enb_0 enb_1 enb_2 vddl avin vss vasseg_sup
 
 * Group 1
 xunit1 phase_p phase_nb en_0 enb_0 dp dn pvin avin vss vasseg_unit

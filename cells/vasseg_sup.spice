@@ -1,6 +1,6 @@
 * Supervisor that holds every enable low until vddl and ibias are present
 
-.subckt vasseg_sup en_ls0 en_ls1 en_ls2 nbias en0 en1 en2 enb0 enb1 enb2 vddl avin vss
+.subckt vasseg_sup en_ls0 en_ls1 en_ls2 ibias en0 en1 en2 enb0 enb1 enb2 vddl avin vss
 
 * supply detector
 * two in series, 0.5/32 overall, so the load draws 0.5 to 2.7 uA over the corners
@@ -10,8 +10,8 @@ Xload_bottom sense vss load_mid avin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 nf=
 * ok asserts at vddl of 0.94 to 1.33 V over the corners, above the level shifters' own
 * working level (0.80 to 1.15 V) and below 1.62 V
 Xsense_vddl sense vddl sense_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* W/L of 4, so ok asserts from nbias of 0.69 to 1.03 V over the corners
-Xsense_bias sense_tail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* W/L of 4, so ok asserts from ibias of 0.69 to 1.03 V over the corners
+Xsense_bias sense_tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * MOS capacitor to avin. It makes sense follow avin during the avin ramp, while
 * every device is still below threshold and the load can't hold it up.
 Xsense_hold avin sense avin avin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
