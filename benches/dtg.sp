@@ -1,7 +1,6 @@
 Vasseg dead-time generator bench
 
 .param vdd=3.6 vlogic=1.8
-.temp 27
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/vasseg_dtg.spice
 

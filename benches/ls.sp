@@ -1,7 +1,6 @@
 Vasseg level shifter bench
 
 .param vdd=3.6 vlogic=1.8
-.temp 27
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/vasseg_ls.spice

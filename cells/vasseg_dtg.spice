@@ -19,8 +19,8 @@ Xramp_nb_up ramp_nb drive_nb1 avin avin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 n
 Xramp_nb_down ramp_nb phase_nb tail_nb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2x the diode, 20 uA
 Xstarve_nb tail_nb ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=3 nf=4 ad=1.12 as=1.72 pd=9.12 ps=13.72
-* about 13 fF of gate, sets the gap
-Xload_nb vss ramp_nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* About 9 fF of gate, with the 6 to 7 fF that the drawn ramp wiring adds, sets the gap
+Xload_nb vss ramp_nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2x the NMOS, trip point near avin/2
 Xlate_nb_up late_nb ramp_nb avin avin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * drives one NAND input
@@ -41,7 +41,7 @@ Xramp_p_down ramp_p sense_pb tail_p vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 n
 * same as starve_nb
 Xstarve_p tail_p ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=3 nf=4 ad=1.12 as=1.72 pd=9.12 ps=13.72
 * same as load_nb
-Xload_p vss ramp_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=3 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xload_p vss ramp_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * same as late_nb_up
 Xlate_pb_up late_pb ramp_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same as late_nb_down
