@@ -5,10 +5,11 @@
 xdrive_p phase_p en gate_p avin vss vasseg_drv_p
 xdrive_n phase_nb enb gate_n avin vss vasseg_drv_n
 
-* Power devices, 12 um fingers. Rp + Rn at code 111 is 1.07 ohm at ss_hot, inside the
+* Power devices, 12 um fingers, drawn as rows of 50 with sources outside and 0.29 um stripes,
+* which the junctions below follow. Rp + Rn at code 111 is 1.07 ohm at ss_hot, inside the
 * 1.2 ohm device budget, and Wp/Wn = 2 is near the ratio that gives the least gate charge
 * for that resistance.
-xpower_p dp gate_p pvin pvin sky130_fd_pr__pfet_g5v0d10v5 w=2400 l=0.5 nf=200 ad=336 as=339.6 pd=2456 ps=2480.6 $ 11.1 kohm*um at ss_hot, 4.6 ohm a unit
-xpower_n dn gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1200 l=0.5 nf=100 ad=168 as=171.6 pd=1228 ps=1252.6 $ 3.65 kohm*um at ss_hot, 3.0 ohm a unit
+xpower_p dp gate_p pvin pvin sky130_fd_pr__pfet_g5v0d10v5 w=2400 l=0.5 nf=200 ad=348 as=361.92 pd=2458 ps=2556.32 $ 11.1 kohm*um at ss_hot, 4.6 ohm a unit
+xpower_n dn gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1200 l=0.5 nf=100 ad=174 as=180.96 pd=1229 ps=1278.16 $ 3.65 kohm*um at ss_hot, 3.0 ohm a unit
 
 .ends vasseg_unit

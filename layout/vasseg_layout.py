@@ -1,0 +1,559 @@
+"""Layout of the Vasseg blocks in SKY130, drawn with gdstk.
+
+`python3 layout/vasseg_layout.py` writes build/gds/CELL.gds for every block. Each block is one
+flat cell drawn by one function (the unit's calls one more for each driver and each power array)
+from a few helpers: a finger row with its contacts and gate bar, a contact row, a guard ring, a
+via stack and a port label. Coordinates are in um on the 5 nm grid. Every device is a 5 V
+g5v0d10v5 transistor, so each cell lies under one hvi shape. vasseg_ls and vasseg_dtg are drawn
+in vasseg_layout_logic.py with these helpers.
+"""
+
+import math
+import os
+import sys
+
+import gdstk
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+OUT = os.path.join(ROOT, "build", "gds")
+
+# GDS layer and datatype
+NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
+LI, MCON, M1, VIA, M2, VIA2, M3, VIA3, M4, VIA4, M5 = (
+    (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (71, 44), (72, 20))
+NSDM, PSDM, HVI, HVNTM, BOUNDARY = (93, 44), (94, 20), (75, 20), (125, 20), (235, 4)
+METALS = {"li": LI, "m1": M1, "m2": M2, "m3": M3, "m4": M4, "m5": M5}
+ORDER = ["li", "m1", "m2", "m3", "m4", "m5"]
+PIN, TEXT = 16, 5
+
+# Cuts: (layer, size, space, enclosure by the metal below, enclosure by the metal above), the
+# larger of each metal's two enclosures, so that a cut is legal in any direction.
+CUTS = {"li": (LICON, 0.17, 0.17, 0.06, 0.08), "m1": (MCON, 0.17, 0.19, 0.0, 0.06),
+        "m2": (VIA, 0.15, 0.17, 0.085, 0.085), "m3": (VIA2, 0.2, 0.2, 0.085, 0.065),
+        "m4": (VIA3, 0.2, 0.2, 0.09, 0.065), "m5": (VIA4, 0.8, 0.8, 0.19, 0.31)}
+
+# Fingers: each source/drain column is 0.29 um of diffusion, its licons 0.06 um from the gates
+SD = 0.29
+
+
+def nm(value):
+    """um to an integer number of nm on the 5 nm grid."""
+    return int(round(value * 200)) * 5
+
+
+def um(value):
+    return value / 1000
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    """A rectangle on (layer, datatype) between two corners in um, snapped to the grid."""
+    a, b = sorted((nm(x0), nm(x1))), sorted((nm(y0), nm(y1)))
+    if a[0] == a[1] or b[0] == b[1]:
+        return None
+    shape = gdstk.rectangle((um(a[0]), um(b[0])), (um(a[1]), um(b[1])), layer=layer[0], datatype=layer[1])
+    cell.add(shape)
+    return shape
+
+
+def cut_array(cell, layer, size, space, x0, y0, x1, y1, aligned=False):
+    """As many cuts as fit in the box, centred; returns the box (x0, y0, x1, y1) that they cover, or None.
+
+    aligned=True puts them on one grid of the cut's pitch for the whole cell instead, so that two
+    overlapping arrays give the same cuts.
+    """
+    s, p = nm(size), nm(size) + nm(space)
+    counts = []
+    for a, b in ((nm(x0), nm(x1)), (nm(y0), nm(y1))):
+        if aligned:
+            start = -(-a // p) * p
+            n = max(0, (b - start - s) // p + 1)
+        else:
+            n = max(0, (b - a + nm(space)) // p)
+            start = a + ((b - a) - (n * p - nm(space))) // 10 * 5 if n else a
+        counts.append((n, start))
+    (nx, sx), (ny, sy) = counts
+    for i in range(nx):
+        for j in range(ny):
+            x, y = sx + i * p, sy + j * p
+            cell.add(gdstk.rectangle((um(x), um(y)), (um(x + s), um(y + s)), layer=layer[0], datatype=layer[1]))
+    if not nx * ny:
+        return None
+    return um(sx), um(sy), um(sx + (nx - 1) * p + s), um(sy + (ny - 1) * p + s)
+
+
+class Row:
+    """What finger_row drew: its diffusion box (x0, y0, x1, y1), column centres sd_x, the columns' metal-1 span m1_y, gate_x and gate_m1."""
+
+    def __init__(self, **kw):
+        self.__dict__.update(kw)
+
+    def column(self, j):
+        """(x0, x1) of the metal-1 strip on source/drain column j (0 is a source)."""
+        return self.sd_x[j] - 0.13, self.sd_x[j] + 0.13
+
+
+def finger_row(cell, x, y, nf, w, kind, *, l=0.5, gate="top", straps=(), m1_columns=True):
+    """Draw nf fingers of width w (diffusion from (x, y), gates vertical) with contacted columns, implants and gate bars; returns a Row.
+
+    kind is "n" (nfet_g5v0d10v5: nsdm and hvntm) or "p" (pfet_g5v0d10v5: psdm; the caller draws the
+    n-well). gate is "top", "bottom", "both" or None: where a poly bar joins the gates, with licons,
+    a li strip and a 0.26 um metal-1 strip (Row.gate_m1 holds their boxes). Columns alternate
+    source (even j) and drain (odd j); each has licons, li, mcons and a 0.26 um metal-1 strip
+    inside the diffusion's height. straps is a list of ("s" or "d", y0, y1): a metal-2 strip over
+    the row's width in that band, with vias to the source or drain columns.
+    """
+    pitch = l + SD
+    width = nf * pitch + SD
+    top = y + w
+    rect(cell, DIFF, x, y, x + width, top)
+    implant = NSDM if kind == "n" else PSDM
+    rect(cell, implant, x - 0.125, y - 0.125, x + width + 0.125, top + 0.125)
+    if kind == "n":
+        rect(cell, HVNTM, x - 0.185, y - 0.185, x + width + 0.185, top + 0.185)
+    sides = {"top": ["top"], "bottom": ["bottom"], "both": ["top", "bottom"], None: []}[gate]
+    gx = [x + SD + i * pitch for i in range(nf)]
+    ext_top = 0.56 if "top" in sides else 0.13
+    ext_bottom = 0.56 if "bottom" in sides else 0.13
+    for g in gx:
+        rect(cell, POLY, g, y - ext_bottom, g + l, top + ext_top)
+    gate_m1 = {}
+    for side in sides:
+        sign, edge = (1, top) if side == "top" else (-1, y)
+
+        def band(a, b):
+            return sorted((edge + sign * a, edge + sign * b))
+
+        rect(cell, POLY, gx[0], band(0.23, 0.56)[0], gx[-1] + l, band(0.23, 0.56)[1])
+        rect(cell, NPC, gx[0] - 0.1, band(0.21, 0.58)[0], gx[-1] + l + 0.1, band(0.21, 0.58)[1])
+        cy0, cy1 = band(0.31, 0.48)
+        for g in gx:
+            c = g + l / 2
+            rect(cell, LICON, c - 0.085, cy0, c + 0.085, cy1)
+        lx0, lx1 = gx[0] + l / 2 - 0.165, gx[-1] + l / 2 + 0.165
+        rect(cell, LI, lx0, cy0, lx1, cy1)
+        cut_array(cell, MCON, 0.17, 0.19, lx0 + 0.06, cy0, lx1 - 0.06, cy1)
+        my0, my1 = band(0.265, 0.525)
+        rect(cell, M1, lx0, my0, lx1, my1)
+        gate_m1[side] = (lx0, my0, lx1, my1)
+    sd_x, m1_y = [], (y, top)
+    for j in range(nf + 1):
+        cx = x + j * pitch + SD / 2
+        sd_x.append(cx)
+        cuts = cut_array(cell, LICON, 0.17, 0.17, cx - 0.085, y + 0.06, cx + 0.085, top - 0.06)
+        ly0, ly1 = cuts[1] - 0.08, cuts[3] + 0.08
+        rect(cell, LI, cx - 0.085, ly0, cx + 0.085, ly1)
+        if m1_columns:
+            cuts = cut_array(cell, MCON, 0.17, 0.19, cx - 0.085, max(ly0, y), cx + 0.085, min(ly1, top))
+            m1_y = (cuts[1] - 0.06, cuts[3] + 0.06)
+            rect(cell, M1, cx - 0.13, m1_y[0], cx + 0.13, m1_y[1])
+    for which, y0, y1 in straps:
+        first = 0 if which == "s" else 1
+        rect(cell, M2, x, y0, x + width, y1)
+        for j in range(first, nf + 1, 2):
+            cut_array(cell, VIA, 0.15, 0.17, sd_x[j] - 0.075, max(y0, m1_y[0]) + 0.085, sd_x[j] + 0.075, min(y1, m1_y[1]) - 0.085)
+    return Row(x0=x, y0=y, x1=x + width, y1=top, nf=nf, w=w, l=l, kind=kind, sd_x=sd_x, m1_y=m1_y, gate_x=gx, gate_m1=gate_m1)
+
+
+def contact_row(cell, x0, y0, x1, y1, base="ptap", *, m1=True):
+    """Licons filling the box with li over it; base "ptap" or "ntap" also draws the tap and its implant, and m1 adds mcons and metal 1.
+
+    base "diff" or "poly" draws only the cuts and li (with npc for poly) over a base that the
+    caller drew. The box is the base's; licons keep 0.06 um inside it.
+    """
+    if base in ("ptap", "ntap"):
+        rect(cell, TAP, x0, y0, x1, y1)
+        rect(cell, PSDM if base == "ptap" else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    inset = 0.06 if base != "poly" else 0.08
+    cut_array(cell, LICON, 0.17, 0.17, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+    if base == "poly":
+        rect(cell, NPC, x0 - 0.02, y0 - 0.02, x1 + 0.02, y1 + 0.02)
+    rect(cell, LI, x0, y0, x1, y1)
+    if m1:
+        cut_array(cell, MCON, 0.17, 0.19, x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
+        rect(cell, M1, x0, y0, x1, y1)
+
+
+def guard_ring(cell, x0, y0, x1, y1, kind="ptap", *, width=0.41, m1=True, nwell=False):
+    """A contacted tap ring whose outer edge is the box; kind "ptap" or "ntap"; nwell=True adds an n-well ring 0.33 um beyond the tap.
+
+    The four sides overlap at the corners; the side bars keep their cuts clear of the corners.
+    """
+    t = width
+    for yy in (y0, y1 - t):
+        contact_row(cell, x0, yy, x1, yy + t, kind, m1=m1)
+    for xx in (x0, x1 - t):
+        rect(cell, TAP, xx, y0, xx + t, y1)
+        rect(cell, PSDM if kind == "ptap" else NSDM, xx - 0.125, y0 - 0.125, xx + t + 0.125, y1 + 0.125)
+        cut_array(cell, LICON, 0.17, 0.17, xx + 0.06, y0 + t + 0.17, xx + t - 0.06, y1 - t - 0.17)
+        rect(cell, LI, xx, y0, xx + t, y1)
+        if m1:
+            cut_array(cell, MCON, 0.17, 0.19, xx + 0.06, y0 + t + 0.19, xx + t - 0.06, y1 - t - 0.19)
+            rect(cell, M1, xx, y0, xx + t, y1)
+    if nwell:
+        e = 0.33
+        ring = gdstk.boolean(gdstk.rectangle((x0 - e, y0 - e), (x1 + e, y1 + e)),
+                             gdstk.rectangle((x0 + t + e, y0 + t + e), (x1 - t - e, y1 - t - e)), "not",
+                             layer=NWELL[0], datatype=NWELL[1])
+        cell.add(*ring)
+
+
+def via_stack(cell, x0, y0, x1, y1, bottom="m1", top="m2", *, aligned=False):
+    """Every metal from bottom to top over the box, with as many cuts as fit between each pair.
+
+    Metals are "li", "m1" to "m5"; each cut keeps the larger enclosure of its two metals inside the box.
+    aligned=True puts the cuts on the cell-wide grid, for stacks that overlap one another.
+    """
+    layers = ORDER[ORDER.index(bottom):ORDER.index(top) + 1]
+    for name in layers:
+        rect(cell, METALS[name], x0, y0, x1, y1)
+    for upper in layers[1:]:
+        layer, size, space, below, above = CUTS[upper]
+        e = max(below, above)
+        cut_array(cell, layer, size, space, x0 + e, y0 + e, x1 - e, y1 - e, aligned)
+
+
+def port_label(cell, x0, y0, x1, y1, name, layer="m1", *, pin=True):
+    """Label the net name on a metal box of the top cell: a pin shape and text on the pin datatype, and text on the label datatype.
+
+    pin=False gives only the text on the label datatype, for an inner net that benches probe.
+    """
+    number = METALS[layer][0]
+    cx, cy = (nm(x0) + nm(x1)) // 10 * 5, (nm(y0) + nm(y1)) // 10 * 5
+    if pin:
+        rect(cell, (number, PIN), x0, y0, x1, y1)
+        cell.add(gdstk.Label(name, (um(cx), um(cy)), layer=number, texttype=PIN))
+    cell.add(gdstk.Label(name, (um(cx), um(cy)), layer=number, texttype=TEXT))
+
+
+def hvi_over(cell, margin=0.5):
+    """One hvi shape over the whole cell, margin beyond every other shape."""
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    rect(cell, HVI, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+def write(cell, name=None):
+    """Write the cell alone to build/gds/NAME.gds."""
+    os.makedirs(OUT, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    path = os.path.join(OUT, f"{name or cell.name}.gds")
+    library.write_gds(path)
+    return path
+
+
+def main(argv=None):
+    for draw in (draw_unit,):
+        print("wrote", write(draw()))
+    try:
+        sys.path.insert(0, HERE)
+        import vasseg_layout_logic as logic
+    except ImportError:
+        print("layout/vasseg_layout_logic.py is not there yet: vasseg_ls and vasseg_dtg are not drawn")
+    else:
+        for draw in (logic.draw_level_shifter, logic.draw_deadtime_generator):
+            print("wrote", write(draw()))
+    return 0
+
+
+# The unit segment
+
+FINGER_W_P, FINGER_W_N = 5.0, 4.0     # driver finger widths: w/nf in cells/vasseg_drv_p.spice and _n.spice
+POWER_W = 12.0                        # power-array finger width (cells/vasseg_unit.spice)
+ROW_PITCH = 13.97                     # power rows: 12 um diffusion, gate bars both sides, a tap strip between
+STRAP_SPACE = 0.4                     # metal-3 and metal-4 straps wider than 3 um keep 0.4 um apart
+SLOT_GAP = 1.0                        # between the devices of a driver row
+
+# Driver devices, left to right in slots; each column's net: "rail" (source to the row's tap
+# strip) or a net of the driver. Slots hold (PMOS, NMOS) with their gate net.
+DRIVERS = {
+    "p": [  # vasseg_drv_p: NAND2(phase_p, en), middle inverter, final inverter into gate_p
+        ("phase_p", ("nand_p_phase", 2, ["rail", "out1"]), ("nand_n_phase", 2, ["stack", "out1"])),
+        ("en", ("nand_p_en", 2, ["rail", "out1"]), ("nand_n_en", 2, ["rail", "stack"])),
+        ("out1", ("middle_p", 8, ["rail", "middle"]), ("middle_n", 4, ["rail", "middle"])),
+        ("middle", ("final_p", 56, ["rail", "gate"]), ("final_n", 12, ["rail", "gate"])),
+    ],
+    "n": [  # vasseg_drv_n: NOR2(phase_nb, enb), middle inverter, final inverter into gate_n
+        ("enb", ("nor_p_enb", 2, ["rail", "stack"]), ("nor_n_enb", 2, ["rail", "out1"])),
+        ("phase_nb", ("nor_p_phase", 2, ["stack", "out1"]), ("nor_n_phase", 2, ["rail", "out1"])),
+        ("out1", ("middle_p", 5, ["rail", "middle"]), ("middle_n", 2, ["rail", "middle"])),
+        ("middle", ("final_p", 14, ["rail", "gate"]), ("final_n", 32, ["rail", "gate"])),
+    ],
+}
+
+
+def column_net(nets, j):
+    """Net of column j of a device whose even columns carry nets[0] and odd ones nets[1]."""
+    return nets[j % 2]
+
+
+def draw_driver(kind, bus_x0, bus_x1):
+    """One gate driver in its own coordinates, output bus at the bottom (y 0 to 1), PMOS row on top.
+
+    Returns (cell, info): info holds the slots' jumper boxes (the inputs), the rails and the extent.
+    """
+    cell = gdstk.Cell(f"driver_{kind}")
+    slots = DRIVERS[kind]
+    bus = (0.0, 1.0)
+    ptap = (1.5, 1.91)
+    ny0 = ptap[1] + 0.5
+    ny1 = ny0 + FINGER_W_N
+    py0 = ny1 + 3.0
+    py1 = py0 + FINGER_W_P
+    ntap = (py1 + 0.5, py1 + 0.91)
+    tracks = {"out1": (ny1 + 0.9, ny1 + 1.3), "middle": (ny1 + 1.7, ny1 + 2.1)}
+    x = 0.0
+    info = {"jumpers": {}}
+    placed = []
+    for gate_net, pdev, ndev in slots:
+        width = max(pdev[1], ndev[1]) * 0.79 + SD
+        p = finger_row(cell, x, py0, pdev[1], FINGER_W_P, "p", gate="bottom")
+        n = finger_row(cell, x, ny0, ndev[1], FINGER_W_N, "n", gate="top")
+        placed.append((gate_net, pdev, ndev, p, n, x, width))
+        # gate jumper: N gate strip up to P gate strip, near the slot's left edge
+        jx = x + 0.3
+        jump = (jx, n.gate_m1["top"][1], jx + 0.4, p.gate_m1["bottom"][3])
+        rect(cell, M1, *jump)
+        info["jumpers"][gate_net] = jump
+        x += width + SLOT_GAP
+    info["width"] = x - SLOT_GAP
+    rect(cell, HVNTM, -0.185, ny0 - 0.185, info["width"] + 0.185, ny1 + 0.185)  # one hvntm over the NMOS row
+    # rails: tap strips under the whole row, with the sources tied to them
+    contact_row(cell, 0.0, ptap[0], info["width"], ptap[1], "ptap")
+    contact_row(cell, 0.0, ntap[0], info["width"], ntap[1], "ntap")
+    rect(cell, NWELL, -0.5, py0 - 0.81, info["width"] + 0.5, ntap[1] + 0.38)
+    # m2 bands over the rows, by net, and the nets' vertical metal-3
+    lower = {"p": (py0, py0 + 2.35), "n": (ny0, ny0 + 1.85)}
+    upper = {"p": (py0 + 2.65, py1), "n": (ny0 + 2.15, ny1)}
+    full = {"p": (py0, py1), "n": (ny0, ny1)}
+    stripes = {}   # net -> list of m2 boxes
+    for gate_net, pdev, ndev, p, n, x0, width in placed:
+        for side, dev, row in (("p", pdev, p), ("n", ndev, n)):
+            name, nf, nets = dev
+            for j in range(nf + 1):
+                net = column_net(nets, j)
+                c0, c1 = row.column(j)
+                if net == "rail":
+                    if side == "p":
+                        rect(cell, M1, c0, row.m1_y[1] - 0.1, c1, ntap[1])
+                    else:
+                        rect(cell, M1, c0, ptap[0], c1, row.m1_y[0] + 0.1)
+            inner = [net for net in dict.fromkeys(nets) if net != "rail"]
+            for net in inner:
+                if len(inner) == 1:
+                    band = full[side]
+                else:  # a stack: its inner node on the rail side, the output on the channel side
+                    band = (upper if (net == "stack") == (side == "p") else lower)[side]
+                box = (row.x0, band[0], row.x1, band[1])
+                rect(cell, M2, *box)
+                stripes.setdefault(net, []).append(box)
+                for j in range(nf + 1):
+                    if column_net(nets, j) == net:
+                        cut_array(cell, VIA, 0.15, 0.17, row.sd_x[j] - 0.075, max(band[0], row.m1_y[0]) + 0.085,
+                                  row.sd_x[j] + 0.075, min(band[1], row.m1_y[1]) - 0.085)
+    # join each net's m2 boxes in a row (the stack of the NAND or NOR) across the slot gap
+    for net, boxes in stripes.items():
+        for a in boxes:
+            for b in boxes:
+                low, high = max(a[1], b[1]), min(a[3], b[3])
+                if a is not b and a[2] < b[0] and high - low > 0.3 and b[0] - a[2] <= SLOT_GAP + 1e-6:
+                    rect(cell, M2, a[2] - 0.1, low, b[0] + 0.1, high)
+
+    def strap(x0, x1, y0, y1, net):
+        """Metal 3 from y0 to y1 with via2 onto every m2 box of net that it crosses."""
+        rect(cell, M3, x0, y0, x1, y1)
+        for b in stripes.get(net, []):
+            ox0, ox1 = max(x0, b[0]), min(x1, b[2])
+            oy0, oy1 = max(y0, b[1]), min(y1, b[3])
+            if ox1 - ox0 > 0.37 and oy1 - oy0 > 0.37:
+                via_stack(cell, ox0, oy0, ox1, oy1, "m2", "m3")
+
+    # out1: the first slot's output down the middle of slot 0, along a channel track to slot 2's gate
+    s0 = next(slot for slot in placed if "out1" in slot[1][2] and "out1" in slot[2][2])
+    s2, s3 = placed[2], placed[3]
+    sx = s0[5] + 0.95
+    strap(sx, sx + 0.8, ny0 + 0.2, py1 - 0.2, "out1")
+    ty = tracks["out1"]
+    j2 = info["jumpers"]["out1"]
+    rect(cell, M2, sx, ty[0], j2[2], ty[1])
+    via_stack(cell, sx, ty[0], sx + 0.8, ty[1], "m2", "m3")
+    via_stack(cell, j2[0], ty[0], j2[2], ty[1], "m1", "m2")
+    # middle: slot 2's output near its right edge, along the other track to slot 3's gate
+    n2 = s2[4]
+    mx = n2.x1 - 1.0
+    strap(mx, mx + 0.8, ny0 + 0.2, py1 - 0.2, "middle")
+    ty = tracks["middle"]
+    j3 = info["jumpers"]["middle"]
+    rect(cell, M2, mx, ty[0], j3[2], ty[1])
+    via_stack(cell, mx, ty[0], mx + 0.8, ty[1], "m2", "m3")
+    via_stack(cell, j3[0], ty[0], j3[2], ty[1], "m1", "m2")
+    # gate: straps from the final PMOS's drains down through the NMOS's to the bus
+    x0f, wf = s3[5], s3[6]
+    rect(cell, M2, min(bus_x0, 0.0), bus[0], max(bus_x1, info["width"]), bus[1])
+    stripes["gate"].append((min(bus_x0, 0.0), bus[0], max(bus_x1, info["width"]), bus[1]))
+    count = max(2, int(wf // 4.0))
+    step = (wf - 1.0) / (count - 1)
+    for i in range(count):
+        gx0 = x0f + i * step
+        gx0 = max(gx0, j3[2] + 0.5)
+        strap(gx0, gx0 + 1.0, bus[0], py1 - 0.2, "gate")
+    info.update(bus=bus, ptap=ptap, ntap=ntap, height=ntap[1] + 0.38, py=(py0, py1), ny=(ny0, ny1))
+    return cell, info
+
+
+def draw_array(cell, kind, x0, y0, rows, nf, strap_ends):
+    """A power array of rows x nf fingers of 12 um, in a tap ring whose outer corner is (x0, y0).
+
+    kind "p" (sources pvin, n-taps) or "n" (sources vss, p-taps). Gate strips on both sides of
+    each row go to a metal-2 spine on each side. Metal-3 straps alternate source and drain across
+    the rows; strap_ends = {"s": (y0, y1), "d": (y0, y1)} give their ends. Returns a dict of boxes.
+    """
+    tap = "ntap" if kind == "p" else "ptap"
+    ring = 0.41
+    spine_l = (x0 + ring + 0.5, x0 + ring + 1.5)
+    xr = spine_l[1] + 0.5
+    width = nf * 0.79 + SD
+    spine_r = (xr + width + 0.5, xr + width + 1.5)
+    x1 = spine_r[1] + 0.5 + ring
+    d0 = y0 + ring + 0.88
+    ds = [d0 + k * ROW_PITCH for k in range(rows)]
+    y1 = ds[-1] + POWER_W + 0.88 + ring
+    guard_ring(cell, x0, y0, x1, y1, tap, width=ring)
+    n_straps = 13
+    ws = math.floor(((width - (n_straps - 1) * STRAP_SPACE) / n_straps) * 200) / 200
+    straps = [("s" if i % 2 == 0 else "d", xr + i * (ws + STRAP_SPACE), xr + i * (ws + STRAP_SPACE) + ws) for i in range(n_straps)]
+    taps = []
+    for k, d in enumerate(ds):
+        finger_row(cell, xr, d, nf, POWER_W, kind, gate="both",
+                   straps=[("s", d, d + 5.85), ("d", d + 6.15, d + POWER_W)])
+        for side, yc in (("bottom", d - 0.395), ("top", d + POWER_W + 0.395)):
+            rect(cell, M1, spine_l[0], yc - 0.13, spine_r[1], yc + 0.13)
+            for sx in (spine_l, spine_r):
+                via_stack(cell, sx[0], yc - 0.2, sx[1], yc + 0.2, "m1", "m2")
+        if k < rows - 1:
+            ty = (d + POWER_W + 0.78, d + POWER_W + 1.19)
+            contact_row(cell, xr, ty[0], xr + width, ty[1], tap)
+            taps.append(ty)
+    for side_y in ((y0, y0 + ring), (y1 - ring, y1)):
+        taps.append(side_y)
+    for which, sx0, sx1 in straps:
+        ey0, ey1 = strap_ends[which]
+        via_stack(cell, sx0, ey0, sx1, ey1, "m3", "m4", aligned=True)
+        bands = [(d, d + 5.85) if which == "s" else (d + 6.15, d + POWER_W) for d in ds]
+        for b0, b1 in bands:
+            if b0 >= ey0 and b1 <= ey1:
+                via_stack(cell, sx0, b0, sx1, b1, "m2", "m3")
+        if which == "s":
+            for t0, t1 in taps:
+                if t0 >= ey0 and t1 <= ey1:
+                    via_stack(cell, sx0, t0, sx1, t1, "m1", "m3")
+    for sx in (spine_l, spine_r):
+        rect(cell, M2, sx[0], ds[0] - 0.595, sx[1], ds[-1] + POWER_W + 0.595)
+    return {"box": (x0, y0, x1, y1), "spines": (spine_l, spine_r), "rows": ds, "xr": xr, "width": width,
+            "straps": straps}
+
+
+def draw_unit():
+    """vasseg_unit: PMOS array (4 x 50 fingers) and NMOS array (2 x 50) with their drivers, as in cells/vasseg_unit.spice."""
+    cell = gdstk.Cell("vasseg_unit")
+    side = 2.0               # metal-4 straps: avin on the left, vss on the right
+    xd = side + 1.0          # drivers' left edge
+    ring = 0.41
+    # P array, its x, from the P driver's final slot
+    slots_p = DRIVERS["p"]
+    final_x = xd + sum(max(p[1], n[1]) * 0.79 + SD + SLOT_GAP for _, p, n in slots_p[:-1])
+    final_w = max(slots_p[-1][1][1], slots_p[-1][2][1]) * 0.79 + SD
+    array_w = 2 * ring + 2 * 2.0 + 50 * 0.79 + SD
+    ax0 = final_x + (final_w - array_w) / 2
+    ax0 = math.floor(ax0 * 200) / 200
+    cx0 = ax0 - ring - 0.9   # collector ring round the N array
+    cx1 = ax0 + array_w + 0.9 + ring
+
+    # N driver, mirrored: bus on top
+    drv_n, info_n = draw_driver("n", ax0 + ring + 0.5 - xd, ax0 + array_w - ring - 0.5 - xd)
+    hn = info_n["height"]
+    cell.add(gdstk.Reference(drv_n, (xd, hn), x_reflection=True))
+    bus_n = (hn - info_n["bus"][1], hn - info_n["bus"][0])
+
+    # N array block
+    vss_bar = (bus_n[1] + 0.4, bus_n[1] + 0.4 + 2.5)
+    yc0 = vss_bar[0] + 0.3
+    yp0 = yc0 + ring + 0.9
+    d0n = yp0 + ring + 0.88
+    dlast_n = d0n + ROW_PITCH
+    yp1 = dlast_n + POWER_W + 0.88 + ring
+    yc1 = yp1 + 0.9 + ring
+    dn_bar = (yp1 + 0.4, yp1 + 0.4 + 2.5)
+    dp_bar = (dn_bar[1] + 0.4, dn_bar[1] + 0.4 + 2.5)
+    arr_n = draw_array(cell, "n", ax0, yp0, 2, 50, {"s": (vss_bar[0], yp1), "d": (d0n + 6.15, dn_bar[1])})
+    guard_ring(cell, cx0, yc0, cx1, yc1, "ntap", width=ring, nwell=True)
+
+    # P array block
+    yq0 = dp_bar[1] + 0.4
+    d0p = yq0 + ring + 0.88
+    dlast_p = d0p + 3 * ROW_PITCH
+    yq1 = dlast_p + POWER_W + 0.88 + ring
+    pvin_bar = (yq1 - ring, yq1 - ring + 2.5)
+    arr_p = draw_array(cell, "p", ax0, yq0, 4, 50, {"s": (yq0, pvin_bar[1]), "d": (dp_bar[0], dlast_p + POWER_W)})
+    rect(cell, NWELL, ax0 - 0.33, yq0 - 0.33, ax0 + array_w + 0.33, yq1 + 0.33)
+
+    # P driver on top, bus at its bottom
+    drv_p, info_p = draw_driver("p", ax0 + ring + 0.5 - xd, ax0 + array_w - ring - 0.5 - xd)
+    yd = pvin_bar[1] + 0.4
+    cell.add(gdstk.Reference(drv_p, (xd, yd)))
+    top = yd + info_p["height"]
+
+    # spines reach the buses
+    for sx in arr_p["spines"]:
+        rect(cell, M2, sx[0], arr_p["rows"][0] - 0.595, sx[1], yd + info_p["bus"][1])
+    for sx in arr_n["spines"]:
+        rect(cell, M2, sx[0], bus_n[0], sx[1], arr_n["rows"][-1] + POWER_W + 0.595)
+
+    # bars, metal 3 and 4
+    bx0, bx1 = arr_p["xr"], arr_p["xr"] + arr_p["width"]
+    right = max(cx1 + 0.33, xd + info_p["width"] + 0.5) + 1.0
+    for bar in (pvin_bar, dp_bar, dn_bar):
+        via_stack(cell, bx0, bar[0], bx1, bar[1], "m3", "m4", aligned=True)
+    via_stack(cell, bx0, vss_bar[0], right + side, vss_bar[1], "m3", "m4", aligned=True)
+
+    # side straps: avin left, vss right, full height, metal 1 to 4 where rails meet them
+    rect(cell, M4, 0, 0, side, top)
+    rect(cell, M4, right, 0, right + side, top)
+    for y0r, y1r, info, mirror, base in ((info_p["ntap"][0], info_p["ntap"][1], info_p, False, yd),
+                                         (info_n["ntap"][0], info_n["ntap"][1], info_n, True, hn)):
+        a, b = (base - y1r, base - y0r) if mirror else (base + y0r, base + y1r)
+        rect(cell, M1, 0, a, xd + 0.1, b)
+        via_stack(cell, 0, a - 0.2, side, b + 0.2, "m1", "m4")
+    for info, mirror, base in ((info_p, False, yd), (info_n, True, hn)):
+        y0r, y1r = info["ptap"]
+        a, b = (base - y1r, base - y0r) if mirror else (base + y0r, base + y1r)
+        rect(cell, M1, xd + info["width"] - 0.1, a, right + side, b)
+        via_stack(cell, right, a - 0.2, right + side, b + 0.2, "m1", "m4")
+    # collector ring to avin
+    arm = ((yc0 + yc1) / 2 - 0.5, (yc0 + yc1) / 2 + 0.5)
+    rect(cell, M1, 0, arm[0], cx0 + ring, arm[1])
+    via_stack(cell, 0, arm[0], side, arm[1], "m1", "m4")
+
+    cell.flatten()
+    # ports
+    def flat_box(info, key, mirror, base):
+        j = info["jumpers"][key]
+        return (xd + j[0], base - j[3], xd + j[2], base - j[1]) if mirror else (xd + j[0], base + j[1], xd + j[2], base + j[3])
+
+    for key, info, mirror, base in (("phase_p", info_p, False, yd), ("en", info_p, False, yd),
+                                    ("phase_nb", info_n, True, hn), ("enb", info_n, True, hn)):
+        port_label(cell, *flat_box(info, key, mirror, base), key, "m1")
+    port_label(cell, bx0, dp_bar[0], bx1, dp_bar[1], "dp", "m4")
+    port_label(cell, bx0, dn_bar[0], bx1, dn_bar[1], "dn", "m4")
+    port_label(cell, bx0, pvin_bar[0], bx1, pvin_bar[1], "pvin", "m4")
+    port_label(cell, bx0, vss_bar[0], bx1, vss_bar[1], "vss", "m4")
+    port_label(cell, 0, 0, side, top, "avin", "m4")
+    sp, sn = arr_p["spines"][0], arr_n["spines"][0]
+    port_label(cell, sp[0], arr_p["rows"][0], sp[1], arr_p["rows"][-1], "gate_p", "m2", pin=False)
+    port_label(cell, sn[0], arr_n["rows"][0], sn[1], arr_n["rows"][-1], "gate_n", "m2", pin=False)
+    hvi_over(cell)
+    return cell
+
+
+if __name__ == "__main__":
+    sys.exit(main())
