@@ -43,9 +43,11 @@ cwire_en1 en_1 vss 40f
 cwire_enb1 enb_1 vss 40f
 cwire_en2 en_2 vss 80f
 cwire_enb2 enb_2 vss 80f
-* Drain straps and switch pad
-cwire_dp dp vss 300f
-cwire_dn dn vss 300f
+* Drain buses and switch pad
+* The straps inside each unit are drawn and extracted (about 770 fF on dp and 350 fF on dn a
+* unit), so only the bus along the seven units to the pad is estimated here.
+cwire_dp dp vss 100f
+cwire_dn dn vss 100f
 cwire_sw sw vss 1p
 * Level-shifted pwm from its shifter to the generator
 cwire_pwm_v pwm_v vss 20f
