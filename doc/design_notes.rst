@@ -48,6 +48,49 @@ five corners. From its run made while sizing (``make tables``, schematic devices
 With 1.2 mm of NMOS and 2.4 mm of PMOS a unit, Rp + Rn at code 111 is 1.07 ohm of devices
 at ss_hot. A width ratio of 1.92 gives the least gate charge for a given sum, so we kept 2.
 
+Routing straps over the corners
+-------------------------------
+
+The two 50 mohm routing resistors of the specification are drawn in ``vasseg_stage`` as kit
+metal-5 straps of 1.82 squares, so they move with the kit's sheet resistance and its
+temperature coefficients. We read their values from a one-resistor ngspice deck at each
+corner (scratch run, kit sections as the corners use them). The loss column is the strap
+loss against two ideal 50 mohm resistors at 100 mA, taken as the RMS inductor current
+squared (0.0102 A^2 with the 48 mA ripple) times the difference. A positive share makes
+the efficiency figure pessimistic, a negative one optimistic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Strap (mohm)
+     - Efficiency against 50 mohm (points)
+     - Rp + Rn against 2 x 50 mohm (mohm)
+   * - tt
+     - 50.1
+     - 0.00
+     - +0.2
+   * - ss_hot
+     - 78.1
+     - -0.15
+     - +56
+   * - ss_cold
+     - 44.6
+     - +0.03
+     - -11
+   * - ff_hot
+     - 53.3
+     - -0.02
+     - +7
+   * - ff_cold
+     - 30.4
+     - +0.10
+     - -39
+
+Only the cold corners read optimistic, by at most 0.10 points, and neither is the worst
+corner of the efficiency row. The on-resistance row is judged at ss_hot, where the straps
+add 56 mohm more than the specification's lumped 100 mohm, so that row is pessimistic.
+
 Settling of the light-load run
 ------------------------------
 
@@ -70,6 +113,91 @@ outside CI, with the benches as committed here).
      - 0.021
 
 The two agree within 0.006 points, well inside the 0.3 points that the review asks for.
+
+Code step while switching
+-------------------------
+
+We stepped the code from 111 to 001 and back while the stage switched the buck at 100 mA,
+tt and 3.6 V (``make codestep``, schematic), with the code edge at the PMOS turn-on,
+mid-PMOS, the PMOS turn-off and mid-NMOS, through the kit buffers. No unit's two gates
+overlapped at their turn-on levels in any run. The run of ``benches/codestep.sp`` shows one
+runt. Group 2 was enabled about 1 ns before phase_p fell, so its PMOS gates dropped to
+1.44 V below pvin (40 % of the swing) for under 1 ns, and phase_p ended that pulse 0.25 ns
+before unit 1's own turn-off. Moving the code edges 1 to 3 ns earlier, on scratch copies of
+the deck, gave full-swing runts of 0.7 to 3.3 ns: PMOS pulses at the turn-off edge and NMOS
+pulses at the turn-on edge when a group was enabled. The shortest was 0.69 ns and reached
+93 % of the swing. Edges 1 and 2 ns later gave none. A runt always ends on the normal phase
+edge, so the dead time after it equals the steady one. Against a run held at 111, the
+open-loop Vout moved by -0.36 to -2.02 mV over the period on each side of the eight
+changes, growing through the run because the inductor current lost at code 001 is not
+restored in open loop.
+
+A runt costs only part of a gate charge and never overlaps the other side, so we keep it.
+Removing it would need each enable to pass only while its side is off, which is clocked
+logic of the kind that the design review took out (R5).
+
+From schematic to extracted core
+--------------------------------
+
+The stage rows now run on the drawn shifters, generator and units, each extracted with
+capacitance only. The supervisor and the stage wiring between blocks stay schematics. The
+table compares the first whole sign-off on schematics (CI 4e9d417) with the whole sign-off
+of the extracted core that the faults check ran on a clean copy of commit 0f30be4
+(``signoff run signoff/vasseg.toml --only faults``, whose clean run holds every row). Between
+the two, the junctions were rewritten as drawn, which alone moved the tt efficiency from
+94.91 % to 94.97 % on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted core
+   * - Efficiency at 100 mA, worst corner (ff_hot)
+     - 94.02 %
+     - 93.59 %
+   * - Efficiency at 100 mA, tt
+     - 94.91 %
+     - 94.57 %
+   * - Light-load gain at 10 mA
+     - 7.48 points
+     - 8.56 points
+   * - Dead time before sw rises, every corner
+     - 2.21 to 2.81 ns
+     - 2.49 to 3.03 ns
+   * - Dead time before sw falls, every corner
+     - 2.31 to 3.12 ns
+     - 2.68 to 3.53 ns
+   * - Dead times with 20 mismatch samples a corner
+     - 2.13 to 3.18 ns
+     - 2.45 to 3.58 ns
+   * - Gate charge of group 1, and error from 1:2:4
+     - 26.5 pC, 1.02 %
+     - 29.9 pC, 1.14 %
+   * - Rp + Rn at ss_hot
+     - 1.224 ohm
+     - 1.224 ohm
+   * - Current from avin at tt
+     - 0.779 mA
+     - 0.877 mA
+   * - Leakage into sw at ff_hot (stretch)
+     - 1.58 uA
+     - 1.55 uA
+
+Most of the change comes from the unit's drawn wiring. Its drain straps carry about 770 fF
+on dp (640 fF of it to pvin, from the side-by-side metal-3 and metal-4 straps) and 350 fF
+on dn, which is about 7.8 pF on the two drain buses for the seven units against the 0.6 pF
+that the schematic estimated for straps and buses together. The gate buses add 460 fF to
+gate_p and 240 fF to gate_n in each unit, so group 1's gate charge rose by 13 %. Both
+charges are switched every period at 3.6 to 4.2 V, which costs about 0.4 points at 100 mA
+and raises the avin current by 0.1 mA. At 10 mA the extra gate charge weighs more on code
+111 than on code 001, so the light-load gain grew. The dead times grew by about 0.3 to
+0.4 ns, partly from the generator's gaps and partly from the slower gate edges. The
+on-resistance did not move because a capacitance-only extraction adds no resistance: the
+drawn straps' own resistance is not in any figure here. An estimate from typical sheet
+and via resistances, not a simulation, gives 0.05 to 0.1 ohm a side in each unit, in series
+with 4.6 and 3.0 ohm of device, so Rp + Rn at ss_hot would read 1 to 3 % higher. The leakage fell
+a little with the smaller drain junctions.
 
 Failures and fixes
 ------------------
@@ -169,3 +297,33 @@ Dead-time runs stalled at 4.2 V
    0 V and the supplies are at 4.2 V. With the 0.5 ns step of the buck bench, whose
    adaptive steps still resolve every gate edge, the 21 runs of each corner finish in under
    two minutes.
+
+Two names for the bias net
+   The first generator had the ibias port and an inner nbias port joined by a metal-1
+   resistor, because a subcircuit can't join two of its ports without an element. Drawn,
+   that is one wire with no resistor marker, so Magic extracts one net and one port fewer
+   and LVS of the generator could never match. The strap and the nbias port are gone. The
+   bias diode, its decoupling gate and the starving devices sit on ibias, the supervisor
+   senses ibias in the stage, and the benches start from ``.ic v(ibias)``.
+
+Junction perimeters counted twice
+   The first schematics gave each multi-finger device the areas and perimeters of nf
+   separate fingers, so the unit PMOS had pd = ps = 4916 um where its drain stripes give
+   2458 um. Every device is now written as its fingers are drawn. Shared inner stripes are
+   0.28 um wide in the shifter and the generator and 0.29 um in the unit, split half to
+   each finger, and outer stripes are 0.29 um, with the source outside when nf is even.
+   The unit's arrays are drawn as rows of 50 fingers, so their sources hold two outer
+   stripes a row. For a 12 um unit finger Magic extracts 1.74 um^2 and 12.29 um for half a
+   shared stripe and 3.48 um^2 and 24.58 um for an outer one, and the merged extracted unit
+   now carries exactly the schematic's ad, as, pd and ps.
+   The buck bench at tt went from 94.91 % (CI 4e9d417) to 94.97 % with the smaller
+   junctions (``signoff sim signoff/vasseg.toml buck --corner tt``, schematic).
+
+Generator gaps grew with the drawn wiring
+   On the first extracted generator the gaps were 0.5 to 0.7 ns longer than on the
+   schematic, because the drawn stripes and risers put 6 to 7 fF of wiring on each ramp
+   node. The longest gap reached 4.28 ns at the sf crossing (125 C, 4.2 V) and the falling
+   gap 4.02 ns at ff_hot, past the 4.0 ns budget at 4.2 V. The two ramp load gates went from
+   w = 1.5 to 1.0 um (l = 3 um), which takes back about the charge that the wiring adds. The
+   extracted gaps are now 2.39 to 3.81 ns over tt, ff_cold, ff_hot and the sf crossing
+   (``signoff run signoff/vasseg_dtg.toml``).

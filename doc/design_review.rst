@@ -47,14 +47,17 @@ Serious findings
      - Every schematic device is written with nf and its total w, finger widths stay clear
        of bin edges, and the tables are built at the chosen finger width. The merge script
        will write the summed w with nf equal to the finger count.
-     - Schematic devices now. The merge script and its test come with the layout
-       (pending, ``finger_merge``).
+     - ``vasseg/merge.py`` and ``tests/test_merge.py``: a known merge, devices that must
+       stay apart, a garbled netlist that must fail, and an ngspice check that the merged
+       device carries its fingers' drain current within 1 %. The stage rows run on the
+       merged extracted unit.
    * - R4
      - A planted fault that removed only the NMOS fingers of one group-4 unit moved the
        1:2:4 error by 7 to 10 %, under the 10 % limit.
      - Serious
      - The fault leaves a whole group-4 unit instance out of ``vasseg_stage``.
-     - The ``[[fault]]`` entry on ``spec:gate_charge_ratio`` (pending, ``planted_faults``).
+     - The ``[[fault]]`` entry ``tests/faults/group4_unit_missing.patch`` on
+       ``spec:gate_charge_ratio`` in ``signoff/vasseg.toml``.
    * - R5
      - A code register clocked by pwm would act in every run but was in none.
      - Serious
@@ -68,16 +71,17 @@ Serious findings
      - Serious
      - ``vasseg_sup`` holds every enable at 0 until vddl and ibias are both present, so
        every power gate sits at its off rail.
-     - ``benches/sup.sp`` at the block level now. The powerup bench over every corner and
-       20 mismatch samples is pending (``powerup_bench``).
+     - ``benches/powerup.sp``, the project's rows ``powerup`` at every corner and
+       ``powerup_mismatch`` with 20 samples, and ``benches/sup.sp`` at the block level.
    * - R7
      - Level shifter at slow NMOS, 1.62 V in, against fast PMOS at 4.2 V and -40 C. A
        shifter sized at 2.7 V does not flip, and a stuck pwm shifter holds the PMOS on.
      - Serious
      - ss_cold is at 4.2 V, and ``vasseg_ls`` is sized at the kit's ``fs`` contention
        case.
-     - ``benches/ls.sp`` at ss_cold and at the ``fs`` case, run by hand. The crossings
-       run is pending (``crossings``).
+     - The shifter's own configuration ``signoff/vasseg_ls.toml``, which holds the ``fs``
+       contention case as a corner of the extracted shifter, and the crossings run
+       (``make crossings``, ``doc/crossings.rst``).
    * - R8
      - Falling edge at ss_hot. A fixed-current delay shrinks at 2.7 V, the PMOS gate's
        slower travel costs about 0.7 ns, and 0.5 ns of driver skew left about 0.3 ns.
@@ -99,7 +103,16 @@ Serious findings
      - A planted fault in a drawn block can't reach the netlist that its row simulates.
      - Serious
      - Both circuit faults sit in ``vasseg_stage``, which stays a schematic.
-     - The faults check (pending, ``planted_faults``).
+     - The faults check, with both circuit faults patched into ``vasseg_stage``
+       (``tests/faults/group4_unit_missing.patch``, ``tests/faults/phase_nb_from_pwm.patch``).
+   * - R11
+     - The first LVS of the drawn generator. ``ibias`` and ``nbias`` were two ports joined
+       by a metal-1 resistor in the schematic and one wire with no resistor marker in the
+       layout, so Magic extracts one net and one port fewer.
+     - Serious
+     - One net, ``ibias``, with no strap and no second port. The supervisor senses ibias in
+       the stage, and the benches start from ``.ic v(ibias)``.
+     - The LVS of ``vasseg_dtg`` in ``signoff/vasseg_dtg.toml``.
 
 Minor findings
 --------------
@@ -130,14 +143,44 @@ Minor findings
        which is no corner.
      - The leakage bench prints the pvin and vss parts, and the ``sf`` case is a
        recorded crossing.
-     - The switch_leakage row (stretch). The crossing is pending (``crossings``).
+     - The switch_leakage row (stretch) and the ``sf`` case of the crossings run
+       (``doc/crossings.rst``).
    * - No run changes the code during switching.
      - A code-step run will show the runt gate pulses that it can give.
-     - Pending (``code_step``).
+     - ``make codestep``, recorded in ``doc/design_notes.rst``.
    * - About 100 mA flows in the NMOS body diode during each dead time.
      - The NMOS array gets an n-well collector ring on avin, and the level shifters are
        placed away from it.
-     - Pending with the layout (``layout_vasseg_unit``).
+     - The drawn unit (``layout/vasseg_layout.py``) and the DRC and LVS of
+       ``signoff/vasseg_unit.toml``.
+
+Minor findings of the first cut
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - The drain and source perimeters of multi-finger devices counted each gate edge
+       twice, and their areas took a whole outer stripe a finger, so sw carried about
+       twice its junction capacitance.
+     - Every device is written as its fingers are drawn (shared stripes of 0.28 um split
+       half to each finger, outer stripes of 0.29 um).
+     - LVS of the three drawn blocks, and the schematic and extracted figures compared in
+       ``doc/design_notes.rst``.
+   * - The routing straps follow the kit's metal-5 temperature coefficient, about 30 to
+       78 mohm over the corners against the specification's 50 mohm.
+     - Recorded, with their effect on efficiency and on-resistance, in
+       ``doc/design_notes.rst``. Only the cold corners read optimistic, by at most 0.1
+       points.
+     - The table of strap values in ``doc/design_notes.rst``.
+   * - No undervoltage lockout watches avin, so the stage would keep switching while avin
+       collapses with vddl present.
+     - None. This lies outside the specified 2.7 to 4.2 V and is left for later work.
+     - Not covered.
 
 Found sound
 -----------

@@ -11,7 +11,7 @@ out.
  pwm ────→ vasseg_ls ── pwm_v ──→ vasseg_dtg ──── phase_p, phase_nb ─────────┐
  en0..en2 → 3 x vasseg_ls ── en_ls ──→ vasseg_sup ── en[k], enb[k] ──┐        │
  vddl ──────────────────────────────→ (vddl and bias present)        │        │
- ibias (10 uA) ──→ bias mirror in vasseg_dtg ── nbias ──→            ▼        ▼
+ ibias (10 uA) ──→ bias diode in vasseg_dtg, sensed by vasseg_sup    ▼        ▼
                                    7 x vasseg_unit   NAND(phase_p, en) → inv → inv → PMOS gate
                                    (1 + 2 + 4)       NOR(phase_nb, enb) → inv → inv → NMOS gate
                                    dp ── 50 mohm ──┬── sw ── 4.7 uH, 10 uF, load (bench)
