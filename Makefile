@@ -13,14 +13,14 @@ test:
 	$(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-buck:
+buck: extract
 	signoff sim $(CONFIG) buck --corner tt
 
 # Block benches at tt, run by hand while designing
 blocks:
 	for bench in ls sup dtg unit; do ngspice -b benches/$$bench.sp | grep ' = ' || exit 1; done
 
-signoff:
+signoff: all
 	signoff run $(CONFIG)
 
 times:

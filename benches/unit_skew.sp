@@ -1,8 +1,4 @@
-* Vasseg unit segment: driver skew at the power gates, for signoff/vasseg_unit.toml
-* The stimulus, load and measures are those of benches/unit.sp, with only the skew printed:
-* the PMOS gate's pvin - 0.5 V crossing against the NMOS gate's 0.5 V crossing, paired as one
-* dead time spans them (PMOS on with NMOS off when the phases rise, PMOS off with NMOS on
-* when they fall), each timed from its own phase's mid-swing.
+Vasseg unit segment driver skew at the power gates
 .param vdd=3.6 vlogic=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/vasseg_drv_p.spice

@@ -1,12 +1,4 @@
-"""Layout of the Vasseg blocks in SKY130, drawn with gdstk.
-
-`python3 layout/vasseg_layout.py` writes build/gds/CELL.gds for every block. Each block is one
-flat cell drawn by one function (the unit's calls one more for each driver and each power array)
-from a few helpers: a finger row with its contacts and gate bar, a contact row, a guard ring, a
-via stack and a port label. Coordinates are in um on the 5 nm grid. Every device is a 5 V
-g5v0d10v5 transistor, so each cell lies under one hvi shape. vasseg_ls and vasseg_dtg are drawn
-in vasseg_layout_logic.py with these helpers.
-"""
+"""Layout of the Vasseg blocks in SKY130, drawn with gdstk into build/gds/CELL.gds."""
 
 import math
 import os
@@ -243,16 +235,11 @@ def write(cell, name=None):
 
 
 def main(argv=None):
-    for draw in (draw_unit,):
+    sys.path.insert(0, HERE)
+    import vasseg_layout_logic as logic
+
+    for draw in (draw_unit, logic.draw_level_shifter, logic.draw_deadtime_generator):
         print("wrote", write(draw()))
-    try:
-        sys.path.insert(0, HERE)
-        import vasseg_layout_logic as logic
-    except ImportError:
-        print("layout/vasseg_layout_logic.py is not there yet: vasseg_ls and vasseg_dtg are not drawn")
-    else:
-        for draw in (logic.draw_level_shifter, logic.draw_deadtime_generator):
-            print("wrote", write(draw()))
     return 0
 
 

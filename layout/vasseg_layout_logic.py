@@ -420,7 +420,3 @@ def draw_deadtime_generator():
     hvi_over(cell)
     return cell
 
-
-if __name__ == "__main__":
-    for draw in (draw_level_shifter, draw_deadtime_generator):
-        print("wrote", write(draw()))
