@@ -143,7 +143,8 @@ The stage rows now run on the drawn shifters, generator and units, each extracte
 capacitance only. The supervisor and the stage wiring between blocks stay schematics. The
 table compares the first whole sign-off on schematics (CI 4e9d417) with the whole sign-off
 of the extracted core that the faults check ran on a clean copy of commit 0f30be4
-(``signoff run signoff/vasseg.toml --only faults``, whose clean run holds every row). Between
+(``signoff run signoff/vasseg.toml --only faults``, whose clean run holds every row). CI
+2d3db1d gave the same figures. Between
 the two, the junctions were rewritten as drawn, which alone moved the tt efficiency from
 94.91 % to 94.97 % on the schematic.
 
@@ -197,7 +198,9 @@ on-resistance did not move because a capacitance-only extraction adds no resista
 drawn straps' own resistance is not in any figure here. An estimate from typical sheet
 and via resistances, not a simulation, gives 0.05 to 0.1 ohm a side in each unit, in series
 with 4.6 and 3.0 ohm of device, so Rp + Rn at ss_hot would read 1 to 3 % higher. The leakage fell
-a little with the smaller drain junctions.
+a little with the smaller drain junctions. On its own, the drawn shifter's falling delay
+grew from 1.04 to 1.36 ns at tt and from 1.81 to 2.37 ns at ss_hot, from about 6 fF of
+wiring on each latch node, still inside its 3 ns budget.
 
 Failures and fixes
 ------------------

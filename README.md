@@ -20,46 +20,67 @@ out.
 
 ## Results
 
-Every figure below comes from ngspice on the schematic, since no layout is drawn yet, in the
-run named beside it.
+The stage rows run on the drawn level shifters, dead-time generator and unit segments, each
+extracted with capacitance only. The supervisor and the stage's wiring between blocks stay
+schematics, so signoff's own table still calls these rows "met on the schematic". The unit is
+Magic's netlist with its fingers merged by `vasseg/merge.py`. Figures come from ngspice in the
+run named beside them.
 
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
-| Efficiency at 100 mA, code 111 | at least 85 % (stretch 90 %) | 94.02 % worst, 94.91 % at tt | ff_hot worst | schematic | CI 4e9d417 |
-| Vout error at 100 mA, code 111 | at most 2 % | 0.0086 % worst, 0.0021 % at tt | ff_hot worst | schematic | CI 4e9d417 |
-| Light-load gain at 10 mA, 3.6 V (code 001 93.46 %, code 111 85.98 %) | at least 3 points | 7.48 points | tt | schematic | CI 4e9d417 |
-| Dead time before sw rises | 0.5 to 5 ns | 2.21 to 2.81 ns | ff_cold to ff_hot | schematic | CI 4e9d417 |
-| Dead time before sw falls | 0.5 to 5 ns | 2.31 to 3.12 ns | ff_cold to ff_hot | schematic | CI 4e9d417 |
-| Dead time before sw rises, 20 mismatch samples a corner | 0.5 to 5 ns | 2.13 to 2.87 ns | every corner | schematic | CI 4e9d417 |
-| Dead time before sw falls, 20 mismatch samples a corner | 0.5 to 5 ns | 2.24 to 3.18 ns | every corner | schematic | CI 4e9d417 |
-| Rp + Rn at code 111, routing included (Rp 0.732, Rn 0.492 ohm) | at most 1.5 ohm | 1.224 ohm | ss_hot | schematic | CI 4e9d417 |
-| Gate charge error from 1:2:4 (group 1 is 26.5 pC) | at most 10 % | 1.02 % | tt | schematic | CI 4e9d417 |
-| Driver, level-shifter and bias current from Vin | at most 3 mA | 0.779 mA | tt | schematic | CI 4e9d417 |
-| Leakage into sw at Vin/2, every segment off (stretch) | at most 1 uA | 1.58 uA, missed | ff_hot (0.32 uA at ss_hot) | schematic | CI 4e9d417 |
+| Efficiency at 100 mA, code 111 | at least 85 % (stretch 90 %) | 93.59 % worst, 94.57 % at tt | ff_hot worst | extracted | CI 2d3db1d |
+| Vout error at 100 mA, code 111 | at most 2 % | 0.0091 % worst, 0.0021 % at tt | ss_cold worst | extracted | CI 2d3db1d |
+| Light-load gain at 10 mA, 3.6 V (code 001 93.06 %, code 111 84.50 %) | at least 3 points | 8.56 points | tt | extracted | CI 2d3db1d |
+| Dead time before sw rises | 0.5 to 5 ns | 2.49 to 3.03 ns | every corner | extracted | CI 2d3db1d |
+| Dead time before sw falls | 0.5 to 5 ns | 2.68 to 3.53 ns | every corner | extracted | CI 2d3db1d |
+| Dead time before sw rises, 20 mismatch samples a corner | 0.5 to 5 ns | 2.45 to 3.07 ns | every corner | extracted | CI 2d3db1d |
+| Dead time before sw falls, 20 mismatch samples a corner | 0.5 to 5 ns | 2.59 to 3.58 ns | every corner | extracted | CI 2d3db1d |
+| Rp + Rn at code 111, routing included | at most 1.5 ohm | 1.224 ohm | ss_hot | extracted, no wire resistance | CI 2d3db1d |
+| Gate charge error from 1:2:4 (group 1 is 29.9 pC) | at most 10 % | 1.14 % | tt | extracted | CI 2d3db1d |
+| Driver, level-shifter and bias current from Vin | at most 3 mA | 0.877 mA | tt | extracted | CI 2d3db1d |
+| Leakage into sw at Vin/2, every segment off (stretch) | at most 1 uA | 1.55 uA, missed | ff_hot (0.29 uA at ss_hot) | extracted | CI 2d3db1d |
+| Largest power-gate drive at power-up, before vddl is valid (own row) | at most 0.5 V | 0.386 V, 0.408 V with mismatch | ss_cold | extracted | CI 2d3db1d |
 | Model against transistors | at most 2 points | not built yet | tt | | |
 
-"CI 4e9d417" is the whole `signoff run signoff/vasseg.toml` made by `.ci/run` on a clean
-clone of commit 4e9d417, which ended in SIGNOFF OPEN with only the model row open.
+"CI 2d3db1d" is the whole `.ci/run` on a clean clone of commit 2d3db1d, with an empty HOME.
+The stage's configuration ended in SIGNOFF OPEN with only the model row open, and the three
+drawn blocks' configurations in SIGNOFF PASS.
+
+| Block | Area | DRC and LVS | Own row at its corners (extracted) |
+|---|---|---|---|
+| `vasseg_unit` | 8,529 um^2 (limit 15,000) | clean, matched | driver skew 0.105 to 0.141 ns (limit 0.3 ns) at tt, ss_hot, ff_hot and sf at 125 C, 4.2 V |
+| `vasseg_ls` | 287 um^2 | clean, matched | delay 0.38 to 2.37 ns (limit 3 ns) at tt, ss_hot, ss_cold and fs at -40 C, 1.62 V in, 4.2 V out |
+| `vasseg_dtg` | 1,949 um^2 | clean, matched | gaps 2.39 to 3.81 ns (own limits 1.0 to 4.5 ns), 10 uA at tt, ff_cold, ff_hot and sf at 125 C, 4.2 V |
 
 The rows that are not met yet, and every part of the specification that is not built yet, are
-listed in `signoff/pending`, which CI prints at the end of each run.
+listed in `signoff/pending`, which CI prints at the end of each run. How each figure moved from
+the schematic to the extracted core, and why, is in `doc/design_notes.rst`.
+
+Vasseg holds no feedback amplifier and no self-biased block. Its only bias, ibias, comes from
+outside, so the powerup bench is the stage's start-up case: supplies ramp with vddl absent,
+and every power gate must stay within 0.5 V of its off rail until vddl is valid (the NMOS
+gates until the supervisor's ok asserts). Nor does it
+hold clocked logic, since the code is a static input.
 
 ## Getting started
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
-with ngspice, Python 3 with NumPy, and the SKY130 kit under `$PDK_ROOT`. Only a run whose last
-line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list.
+with ngspice, Magic, Netgen, KLayout, Python 3 with NumPy and gdstk, and the SKY130 kit under
+`$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is on the pending list.
 
 On a fresh machine, from the project's root:
 
 ```
-make buck     # the buck bench at typical: prints efficiency_pct and vout_error_pct
+make buck     # draws and extracts the core, then runs the buck bench at typical
 make test     # installs the Python requirements and runs the tests of the measurement code
 ```
 
-`make signoff` runs every check and every corner, `make blocks` runs the four block benches at
-tt, and `bash .ci/run` does what CI does.
+`make signoff` runs every check and every corner of the stage, `make blocks` runs the four
+block benches at tt, and `bash .ci/run` does what CI does. `make layout` draws the three blocks
+into `build/gds/`, and `make extract` writes the unit's merged netlist. Outside CI,
+`make crossings` runs the block benches at the crossings (`doc/crossings.rst`), `make codestep`
+steps the code while switching, and `make layout-plot` renders `doc/vasseg_unit_layout.png`.
 
 ## Layout of the repository
 
@@ -67,10 +88,11 @@ tt, and `bash .ci/run` does what CI does.
 |---|---|
 | `cells/` | one hand-written SPICE file a block, with the reason for each device size |
 | `benches/` | ngspice decks, one for each figure of the specification, and the block benches |
-| `vasseg/` | the sizing tables (`tables.py`) and the measurement code that the benches call |
-| `tests/` | tests of the measurement code, on synthetic inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design notes |
+| `layout/` | the gdstk script that draws the unit, the shifter and the generator, and the plot of the unit |
+| `vasseg/` | the sizing tables (`tables.py`), the finger merge, the crossings run and the measurement code that the benches call |
+| `tests/` | tests of the measurement code and the merge, on inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the stage's configuration with the locked limits, one configuration for each drawn block, and the pending list |
+| `doc/` | the design review, the design notes, the crossings and the unit's layout plot |
 
 ## Blocks
 
@@ -80,8 +102,14 @@ tt, and `bash .ci/run` does what CI does.
 | `vasseg_dtg` | break-before-make generator whose two current-starved delays are biased from ibias, giving phase_p and phase_nb |
 | `vasseg_sup` | holds every enable at 0 until vddl and the bias are both present |
 | `vasseg_drv_p`, `vasseg_drv_n` | NAND2 or NOR2 of the phase and the enable, then two tapered inverters, turn-off stronger than turn-on |
-| `vasseg_unit` | one driver of each kind, a 2.4 mm PMOS and a 1.2 mm NMOS (12 um fingers, L 0.5 um) |
-| `vasseg_stage` | four shifters, the generator, the supervisor, seven units written out one by one, two 50 mohm metal-5 straps and estimated wire loads |
+| `vasseg_unit` | one driver of each kind, a 2.4 mm PMOS and a 1.2 mm NMOS (12 um fingers, L 0.5 um), drawn with a guard ring round each array and an n-well collector ring on avin round the NMOS array |
+| `vasseg_stage` | four shifters, the generator, the supervisor, seven units written out one by one, two 50 mohm metal-5 straps and estimated wire loads between blocks |
+
+The shifter, the generator and the unit are drawn by `layout/vasseg_layout.py`. The stage places
+one extracted unit netlist seven times, so the 1:2:4 ratio comes from placement alone. The
+supervisor and the stage stay schematics.
+
+![vasseg_unit layout](doc/vasseg_unit_layout.png)
 
 ## Benches
 
@@ -103,27 +131,39 @@ as four single-thread ngspice processes side by side.
 | gatecharge | ratio_error_pct | avin charge per period at codes 000, 001, 010, 100 |
 | current | vin_ma | mean avin current over 20 periods, code 111, 100 mA |
 | leakage | switch_ua, pvin_ua, vss_ua | code 000, sw held at Vin/2 |
+| powerup | gate_on_v, en_early_v | pvin and avin ramp in 10 us with vddl at 0, then vddl ramps in 50 us, pwm low, code 111 |
+
+The powerup bench takes the PMOS gates' drive (pvin less the gate) over the whole window until
+vddl is valid, and the NMOS gates' drive until the supervisor's ok asserts. From then on pwm
+low rightly turns the NMOS side on, before vddl has reached its valid level.
+
+The drawn blocks' own rows use `benches/ls.sp`, `benches/dtg.sp` and `benches/unit_skew.sp`.
 
 ### Bench times
 
-The whole sign-off run took 7.3 minutes on 8 cores (56 CPU-minutes in all), in CI 4e9d417.
-The times below come from `make times` on that run, which reads the start and end of each run
-folder. Each buck run is one single-thread ngspice process. The lightload figure is the wall
-time of its command, which runs four such processes side by side. On a 2-core machine the
-whole run should take about 30 minutes.
+The whole of CI took 13.5 minutes on 8 cores in CI 2d3db1d, of which the stage's sign-off took
+10.1 minutes (86 CPU-minutes for the whole run) and the three drawn blocks' configurations 2.5
+minutes together. The times below come from `make times` on that run, which reads the start
+and end of each run folder. Each buck run is one single-thread ngspice process. The lightload
+figure is the wall time of its command, which runs four such processes side by side. The
+faults check reruns only the rows that its faults name. On a 2-core machine the whole run
+should take about 45 minutes.
 
 | Bench | Runs | Sum of run times (min) | Longest run (min) |
 |---|---|---|---|
-| buck | 5 | 33.9 | 7.0 |
-| lightload | 1 | 6.8 (four processes) | 6.8 |
-| deadtime | 105 | 13.8 | 0.2 |
-| current | 1 | 0.5 | 0.5 |
-| gatecharge | 1 | 0.4 | 0.4 |
-| ron | 1 | 0.1 | 0.1 |
-| leakage | 2 | 0.1 | 0.0 |
+| buck | 5 | 39.0 | 8.2 |
+| lightload | 1 | 7.9 (four processes) | 7.9 |
+| deadtime | 105 | 14.2 | 0.2 |
+| powerup | 45 | 11.9 | 0.4 |
+| current | 1 | 0.8 | 0.8 |
+| gatecharge | 1 | 0.7 | 0.7 |
+| ron | 1 | 0.2 | 0.2 |
+| leakage | 2 | 0.2 | 0.1 |
+| unit_skew (vasseg_unit) | 4 | about 2 (side by side) | 1.9 |
 
 ## Documents
 
 `doc/design_review.rst` keeps the design review of the plan, with the test or run that covers
 each finding. `doc/design_notes.rst` keeps each failure met during the design, with its cause
-and its fix, and the runs made outside CI.
+and its fix, the runs made outside CI, and how the figures moved from schematic to extracted.
+`doc/crossings.rst` holds the block benches at the crossings, generated by `make crossings`.
