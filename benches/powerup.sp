@@ -78,53 +78,30 @@ let before_ok = time lt t_ok
 
 * PMOS drive until vddl is valid
 * pwm is low throughout, so no PMOS gate may move away from pvin.
-let drive_p = (v(pvin) - v(xstage.xunit1.gate_p))*before_valid
-let gate_on_p_v = vecmax(drive_p)
-let drive_p = (v(pvin) - v(xstage.xunit2.gate_p))*before_valid
-let gate_on_p_v = vecmax(drive_p) gt gate_on_p_v ? vecmax(drive_p) : gate_on_p_v
-let drive_p = (v(pvin) - v(xstage.xunit3.gate_p))*before_valid
-let gate_on_p_v = vecmax(drive_p) gt gate_on_p_v ? vecmax(drive_p) : gate_on_p_v
-let drive_p = (v(pvin) - v(xstage.xunit4.gate_p))*before_valid
-let gate_on_p_v = vecmax(drive_p) gt gate_on_p_v ? vecmax(drive_p) : gate_on_p_v
-let drive_p = (v(pvin) - v(xstage.xunit5.gate_p))*before_valid
-let gate_on_p_v = vecmax(drive_p) gt gate_on_p_v ? vecmax(drive_p) : gate_on_p_v
-let drive_p = (v(pvin) - v(xstage.xunit6.gate_p))*before_valid
-let gate_on_p_v = vecmax(drive_p) gt gate_on_p_v ? vecmax(drive_p) : gate_on_p_v
-let drive_p = (v(pvin) - v(xstage.xunit7.gate_p))*before_valid
-let gate_on_p_v = vecmax(drive_p) gt gate_on_p_v ? vecmax(drive_p) : gate_on_p_v
+let gate_on_p_v = 0
+foreach unit 1 2 3 4 5 6 7
+  let drive_p = vecmax((v(pvin) - v(xstage.xunit{$unit}.gate_p))*before_valid)
+  let gate_on_p_v = drive_p gt gate_on_p_v ? drive_p : gate_on_p_v
+end
 
 * NMOS drive until ok asserts
 * From then on pwm low turns the NMOS side on as it should, even before vddl is valid.
-let drive_n = v(xstage.xunit1.gate_n)*before_ok
-let gate_on_n_v = vecmax(drive_n)
-let drive_n = v(xstage.xunit2.gate_n)*before_ok
-let gate_on_n_v = vecmax(drive_n) gt gate_on_n_v ? vecmax(drive_n) : gate_on_n_v
-let drive_n = v(xstage.xunit3.gate_n)*before_ok
-let gate_on_n_v = vecmax(drive_n) gt gate_on_n_v ? vecmax(drive_n) : gate_on_n_v
-let drive_n = v(xstage.xunit4.gate_n)*before_ok
-let gate_on_n_v = vecmax(drive_n) gt gate_on_n_v ? vecmax(drive_n) : gate_on_n_v
-let drive_n = v(xstage.xunit5.gate_n)*before_ok
-let gate_on_n_v = vecmax(drive_n) gt gate_on_n_v ? vecmax(drive_n) : gate_on_n_v
-let drive_n = v(xstage.xunit6.gate_n)*before_ok
-let gate_on_n_v = vecmax(drive_n) gt gate_on_n_v ? vecmax(drive_n) : gate_on_n_v
-let drive_n = v(xstage.xunit7.gate_n)*before_ok
-let gate_on_n_v = vecmax(drive_n) gt gate_on_n_v ? vecmax(drive_n) : gate_on_n_v
+let gate_on_n_v = 0
+foreach unit 1 2 3 4 5 6 7
+  let drive_n = vecmax(v(xstage.xunit{$unit}.gate_n)*before_ok)
+  let gate_on_n_v = drive_n gt gate_on_n_v ? drive_n : gate_on_n_v
+end
 let gate_on_v = gate_on_p_v gt gate_on_n_v ? gate_on_p_v : gate_on_n_v
 
 * Enables before ok
 * An NMOS-side enable is active low, so its drive is avin less enb.
-let enable = v(xstage.en_0)*before_ok
-let en_early_v = vecmax(enable)
-let enable = v(xstage.en_1)*before_ok
-let en_early_v = vecmax(enable) gt en_early_v ? vecmax(enable) : en_early_v
-let enable = v(xstage.en_2)*before_ok
-let en_early_v = vecmax(enable) gt en_early_v ? vecmax(enable) : en_early_v
-let enable = (v(avin) - v(xstage.enb_0))*before_ok
-let en_early_v = vecmax(enable) gt en_early_v ? vecmax(enable) : en_early_v
-let enable = (v(avin) - v(xstage.enb_1))*before_ok
-let en_early_v = vecmax(enable) gt en_early_v ? vecmax(enable) : en_early_v
-let enable = (v(avin) - v(xstage.enb_2))*before_ok
-let en_early_v = vecmax(enable) gt en_early_v ? vecmax(enable) : en_early_v
+let en_early_v = 0
+foreach bit 0 1 2
+  let enable = vecmax(v(xstage.en_{$bit})*before_ok)
+  let en_early_v = enable gt en_early_v ? enable : en_early_v
+  let enable = vecmax((v(avin) - v(xstage.enb_{$bit}))*before_ok)
+  let en_early_v = enable gt en_early_v ? enable : en_early_v
+end
 
 * State of the pwm shifter with vddl absent
 * With mismatch the shifter's latch can settle either way, and a high pwm_v here is the case

@@ -355,25 +355,20 @@ def draw_driver(kind, bus_x0, bus_x1):
             if ox1 - ox0 > 0.37 and oy1 - oy0 > 0.37:
                 via_stack(cell, ox0, oy0, ox1, oy1, "m2", "m3")
 
-    # out1: the first slot's output down the middle of slot 0, along a channel track to slot 2's gate
+    def output_to_gate(x, net):
+        """A metal-3 strap down the driving slot at x, then its channel track to the next gate."""
+        strap(x, x + 0.8, ny0 + 0.2, py1 - 0.2, net)
+        ty = tracks[net]
+        jumper = info["jumpers"][net]
+        rect(cell, M2, x, ty[0], jumper[2], ty[1])
+        via_stack(cell, x, ty[0], x + 0.8, ty[1], "m2", "m3")
+        via_stack(cell, jumper[0], ty[0], jumper[2], ty[1], "m1", "m2")
+
+    # out1 down the middle of slot 0 to slot 2's gate, middle near slot 2's right edge to slot 3's
     s0 = next(slot for slot in placed if "out1" in slot[1][2] and "out1" in slot[2][2])
     s2, s3 = placed[2], placed[3]
-    sx = s0[5] + 0.95
-    strap(sx, sx + 0.8, ny0 + 0.2, py1 - 0.2, "out1")
-    ty = tracks["out1"]
-    j2 = info["jumpers"]["out1"]
-    rect(cell, M2, sx, ty[0], j2[2], ty[1])
-    via_stack(cell, sx, ty[0], sx + 0.8, ty[1], "m2", "m3")
-    via_stack(cell, j2[0], ty[0], j2[2], ty[1], "m1", "m2")
-    # middle: slot 2's output near its right edge, along the other track to slot 3's gate
-    n2 = s2[4]
-    mx = n2.x1 - 1.0
-    strap(mx, mx + 0.8, ny0 + 0.2, py1 - 0.2, "middle")
-    ty = tracks["middle"]
-    j3 = info["jumpers"]["middle"]
-    rect(cell, M2, mx, ty[0], j3[2], ty[1])
-    via_stack(cell, mx, ty[0], mx + 0.8, ty[1], "m2", "m3")
-    via_stack(cell, j3[0], ty[0], j3[2], ty[1], "m1", "m2")
+    output_to_gate(s0[5] + 0.95, "out1")
+    output_to_gate(s2[4].x1 - 1.0, "middle")
     # gate: straps from the final PMOS's drains down through the NMOS's to the bus
     x0f, wf = s3[5], s3[6]
     rect(cell, M2, min(bus_x0, 0.0), bus[0], max(bus_x1, info["width"]), bus[1])
@@ -382,7 +377,7 @@ def draw_driver(kind, bus_x0, bus_x1):
     step = (wf - 1.0) / (count - 1)
     for i in range(count):
         gx0 = x0f + i * step
-        gx0 = max(gx0, j3[2] + 0.5)
+        gx0 = max(gx0, info["jumpers"]["middle"][2] + 0.5)
         strap(gx0, gx0 + 1.0, bus[0], py1 - 0.2, "gate")
     info.update(bus=bus, ptap=ptap, ntap=ntap, height=ntap[1] + 0.38, py=(py0, py1), ny=(ny0, ny1))
     return cell, info
