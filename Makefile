@@ -2,14 +2,14 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/vasseg.toml
 
-.PHONY: all tables test buck blocks signoff times settling crossings codestep layout layout-plot extract clean
+.PHONY: all tables test buck blocks signoff times settling crossings codestep layout layout-plot extract model model-sweep datasheet clean
 
-all: tables layout extract
+all: tables layout extract model
 
 tables:
 	$(PYTHON) vasseg/tables.py
 
-test:
+test: model
 	$(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
@@ -55,6 +55,22 @@ extract: layout
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/vasseg_unit.gds doc/vasseg_unit_layout.png
+
+# Real-number model of the stage, built with Verilator into build/model/vasseg_model
+model:
+	mkdir -p build/model
+	verilator --binary -O3 -fno-life --top-module vasseg_model_tb -Mdir build/model/obj -o ../vasseg_model model/vasseg_model.sv model/vasseg_model_tb.sv
+
+# Model efficiency from 1 to 100 mA for the seven codes, with transistor spot checks
+model-sweep: model extract
+	$(PYTHON) -m vasseg.model_sweep
+
+# Datasheet tables and plots from a sign-off run and the model sweep, for example
+# make datasheet RUN="CI of commit 1234567" SIGNOFF_OUT=/path/to/clone/build/signoff
+SIGNOFF_OUT ?= build/signoff
+datasheet:
+	test -n "$(RUN)" || { echo 'make datasheet: name the sign-off run, RUN="CI of commit ..."' >&2; exit 1; }
+	$(PYTHON) -m vasseg.datasheet --run "$(RUN)" --values $(SIGNOFF_OUT)/vasseg/spec/values.csv
 
 clean:
 	rm -rf build

@@ -202,6 +202,120 @@ a little with the smaller drain junctions. On its own, the drawn shifter's falli
 grew from 1.04 to 1.36 ns at tt and from 1.81 to 2.37 ns at ss_hot, from about 6 fF of
 wiring on each latch node, still inside its 3 ns budget.
 
+Real-number model
+-----------------
+
+The model bench (``signoff sim signoff/vasseg.toml model --corner tt``, on the extracted
+core with the schematic supervisor, at commit ce151bf with the model work not yet
+committed) took its parameters from its own block runs and gave 94.567 % at 100 mA, code
+111, against 94.568 % from the transistor buck in the same run. That 0.0015-point match is
+closer than the model deserves. No parameter was adjusted to get it, and the spot checks
+below show errors of up to 1.9 points elsewhere. The model's losses at that point are
+4.71 mW in the channels, straps, dcr and ESR, 3.13 mW of gate drive, 1.65 mW in the body
+diodes during the dead times, 0.77 mW of V-I overlap while a channel's conductance ramps,
+0.05 mW of switch-node charge and 0.04 mW of bias, against 180 mW delivered.
+
+The block runs at the five corners and at 2.7 and 4.2 V at tt are in
+``doc/model_parameters.csv`` (``make model-sweep``). At tt they give these parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt, 3.6 V
+     - Run
+   * - Rp, Rn at code 111, routing included
+     - 0.428, 0.289 ohm
+     - codes 001, 010, 100 and 111, 14.3 mA a unit
+   * - One unit's PMOS and NMOS channel
+     - 2.647, 1.673 ohm
+     - fit of route + unit/n
+   * - Routing straps
+     - 50.0, 50.1 mohm
+     - same fit
+   * - avin charge a unit and a period, and the base at code 000
+     - 30.27, 5.08 pC
+     - codes 000 to 111 while switching at 100 mA
+   * - Static avin current
+     - 11.4 uA
+     - pwm held low, code 000
+   * - Dead time before sw rises and falls
+     - 2.81, 3.11 ns
+     - code 111, 100 mA, mean over the seven units
+   * - Gate edges, PMOS and NMOS
+     - 0.63, 0.47 ns
+     - 0.5 V gate-source crossing to 90 % of the swing
+   * - Body-diode drop at 100 mA, PMOS and NMOS
+     - 1.09, 0.78 V
+     - code 000, 10 and 100 mA forced
+   * - Switch-node capacitance at 0 V and at Vin, and charge from 0 V to Vin
+     - 18.9, 20.0 pF, 67.8 pC
+     - C-V sweep of sw at code 000
+   * - Worst miss of the seven-unit fit (row model_units)
+     - 0.50 %
+     - the gate-charge fit, the resistance fits being under 0.02 %
+
+The PMOS "diode" drop is large and grows fast with current (120 mV per e-fold against
+70 mV for the NMOS). The likeliest cause, which we have not checked by a run, is that the
+PMOS channel conducts backwards once sw is about a threshold above pvin, with its gate held
+at pvin. The model takes the measured curve whatever carries it.
+
+The sweep itself is in ``doc/model_sweep.csv`` and the datasheet. The transistor spot checks
+at tt (``doc/spot_checks.csv``, buck_point runs of the same sweep) give the model's error
+across the range. The error is the model less the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Load
+     - Model
+     - Transistors
+     - Error
+   * - 001
+     - 1 mA
+     - 63.70 %
+     - 65.41 %
+     - -1.71 points
+   * - 111
+     - 1 mA
+     - 35.34 %
+     - 37.19 %
+     - -1.85 points
+   * - 001
+     - 10 mA
+     - 92.77 %
+     - 93.06 %
+     - -0.29 points
+   * - 111
+     - 10 mA
+     - 83.72 %
+     - 84.50 %
+     - -0.78 points
+   * - 001
+     - 100 mA
+     - 86.89 %
+     - 86.22 %
+     - +0.67 points
+   * - 111
+     - 100 mA
+     - 94.57 %
+     - 94.57 %
+     - 0.00 points
+
+Every point is within the specification's 2 points, which the specification asks only at
+100 mA and code 111. At light load the model is pessimistic. Its gate charge is taken at
+100 mA, where the rising edge is hard-switched and each PMOS gate crosses a Miller plateau.
+At 1 mA the valley current is negative on both edges, sw has swung before a switch turns
+on, and the plateau shrinks. This reading fits the sign of the error but was not checked
+with a gate-charge run at 1 mA. At code 001 and 100 mA the model is optimistic, because the
+unit's channel resistance is taken at 14.3 mA, and one unit carrying 100 mA drops 0.29 V
+and reads about 4 % higher (next section).
+
+At code 111 and 100 mA the model's figures at ss_hot and ff_hot, 93.82 % and 93.37 %, lie
+0.05 and 0.22 points below the transistor buck rows of CI 2d3db1d (93.87 % and 93.59 %),
+whose circuits are the ones measured here.
+
 Failures and fixes
 ------------------
 
@@ -330,3 +444,22 @@ Generator gaps grew with the drawn wiring
    w = 1.5 to 1.0 um (l = 3 um), which takes back about the charge that the wiring adds. The
    extracted gaps are now 2.39 to 3.81 ns over tt, ff_cold, ff_hot and the sf crossing
    (``signoff run signoff/vasseg_dtg.toml``).
+
+On-resistance fit missed at 100 mA on every code
+   The first extraction drew 100 mA out of sw at every code, and the fit of route + unit/n
+   missed by 4.4 % on a sound stage. At code 001 one unit's channel drops about 0.29 V, and
+   its resistance grows with the drain voltage. Each run now draws 14.3 mA a unit (14.3,
+   28.6, 57.1 and 100 mA), so code 111 is still the ron bench's point, and the fit holds to
+   0.02 % at every corner.
+
+Model trim did not settle at light load
+   At code 001 and 1 mA the model's trim wandered for 20 Newton steps and gave up with the
+   inductor drifting 13.5 mA a period. The period starts as the PMOS turns on, and with a
+   negative valley current the dead time before it has carried sw most of the way to vin.
+   The trim started each shot from the sw that the last one ended on, so the function it
+   solved changed under it. The sw start voltage is now a fourth state of the trim. It
+   settles in three Newton steps at the six spot-check points, and it settles at all 147
+   points of the sweep, which would have stopped otherwise. The test
+   ``test_trim_settles_where_the_dead_time_swings_sw`` runs that point on the extracted tt
+   parameters and failed on the earlier trim.
+

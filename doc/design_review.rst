@@ -57,7 +57,9 @@ Serious findings
      - Serious
      - The fault leaves a whole group-4 unit instance out of ``vasseg_stage``.
      - The ``[[fault]]`` entry ``tests/faults/group4_unit_missing.patch`` on
-       ``spec:gate_charge_ratio`` in ``signoff/vasseg.toml``.
+       ``spec:gate_charge_ratio`` in ``signoff/vasseg.toml``, and the same patch as the
+       entry ``group4_unit_missing_model`` on the model's own row ``spec:model_units``,
+       whose fit of seven identical units it breaks.
    * - R5
      - A code register clocked by pwm would act in every run but was in none.
      - Serious
@@ -137,8 +139,10 @@ Minor findings
      - Estimate corrected. The gain is measured, not estimated.
      - The light_load_gain row.
    * - No bench measured the switch-node charge that the model needs.
-     - The model bench will run a C-V sweep of sw at code 000.
-     - Pending with the model (``model``, ``model_bench``).
+     - The model's block runs include a C-V sweep of sw at code 000, and the model
+       charges the node from that table, by the inductor or through a switch.
+     - ``vasseg/model_parameters.py`` (the model_parameters and model benches), with its
+       known-answer test of the ramp charge, and the row model_agreement.
    * - Net leakage into sw is worst with fast NMOS and slow PMOS at 125 C and 4.2 V,
        which is no corner.
      - The leakage bench prints the pvin and vss parts, and the ``sf`` case is a

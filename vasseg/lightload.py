@@ -11,6 +11,7 @@ from vasseg.records import MeasurementError, run_folder
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CODES = ("111", "001", "010", "011")
+PERIOD = 250e-9
 LEAF_CELLS = ("vasseg_ls", "vasseg_dtg", "vasseg_sup", "vasseg_drv_p", "vasseg_drv_n", "vasseg_unit")
 
 
@@ -48,7 +49,7 @@ def write_deck(folder, code, load, settle):
         f".include {ROOT}/cells/vasseg_stage.spice",
         f".param code0={bits['code0']} code1={bits['code1']} code2={bits['code2']}",
         f".param iload={load} vout_target=1.8 settle={settle}",
-        ".param period=250n duty=0.5 il0={iload} vc0={vout_target}",
+        f".param period={PERIOD:g} duty=0.5 il0={{iload}} vc0={{vout_target}}",
         f".include {ROOT}/benches/stage_circuit.inc",
         f".include {ROOT}/benches/filter.inc",
         f".include {ROOT}/benches/buck_trim.inc",

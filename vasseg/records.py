@@ -20,8 +20,8 @@ def parse_number(text, where):
     return value
 
 
-def read_values(path, keys):
-    """A file of 'key = value' lines, every one of keys present."""
+def read_values(path, keys, parse=parse_number):
+    """A file of 'key = value' lines, each key once, every one of keys present."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: no such file")
     values = {}
@@ -32,7 +32,10 @@ def read_values(path, keys):
             key, equals, value = line.partition("=")
             if not equals:
                 raise MeasurementError(f"{path}:{number}: expected 'key = value', got {line.strip()!r}")
-            values[key.strip()] = parse_number(value.strip(), f"{path}:{number}")
+            key = key.strip()
+            if key in values:
+                raise MeasurementError(f"{path}:{number}: {key} is repeated")
+            values[key] = parse(value.strip(), f"{path}:{number}")
     missing = [key for key in keys if key not in values]
     if missing:
         raise MeasurementError(f"{path}: missing {', '.join(missing)}")

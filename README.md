@@ -40,7 +40,9 @@ run named beside them.
 | Driver, level-shifter and bias current from Vin | at most 3 mA | 0.877 mA | tt | extracted | CI 2d3db1d |
 | Leakage into sw at Vin/2, every segment off (stretch) | at most 1 uA | 1.55 uA, missed | ff_hot (0.29 uA at ss_hot) | extracted | CI 2d3db1d |
 | Largest power-gate drive at power-up, before vddl is valid (own row) | at most 0.5 V | 0.386 V, 0.408 V with mismatch | ss_cold | extracted | CI 2d3db1d |
-| Model against transistors | at most 2 points | not built yet | tt | | |
+| Model against transistors at 100 mA, code 111 (model 94.567 %, transistors 94.568 %) | at most 2 points | 0.0015 points | tt | model, on extracted block runs | model bench, ce151bf with the model work uncommitted |
+| Worst miss of the seven-unit fit of the model's parameters (own row) | at most 5 % | 0.50 % | tt | extracted | same run |
+| Model against transistors, spot checks at codes 001 and 111, 1 to 100 mA | | -1.85 to +0.67 points | tt | model and extracted | `make model-sweep` |
 
 "CI 2d3db1d" is the whole `.ci/run` on a clean clone of commit 2d3db1d, with an empty HOME.
 The stage's configuration ended in SIGNOFF OPEN with only the model row open, and the three
@@ -59,21 +61,22 @@ the schematic to the extracted core, and why, is in `doc/design_notes.rst`.
 Vasseg holds no feedback amplifier and no self-biased block. Its only bias, ibias, comes from
 outside, so the powerup bench is the stage's start-up case: supplies ramp with vddl absent,
 and every power gate must stay within 0.5 V of its off rail until vddl is valid (the NMOS
-gates until the supervisor's ok asserts). Nor does it
-hold clocked logic, since the code is a static input.
+gates until the supervisor's ok asserts). The stage holds no clocked logic either. The code
+is a static input that a later controller will set, so there is no logic bench, no logic flow
+and no logic fault.
 
 ## Getting started
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
-with ngspice, Magic, Netgen, KLayout, Python 3 with NumPy and gdstk, and the SKY130 kit under
-`$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+with ngspice, Magic, Netgen, KLayout, Verilator, Python 3 with NumPy, gdstk and matplotlib,
+and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list.
 
 On a fresh machine, from the project's root:
 
 ```
 make buck     # draws and extracts the core, then runs the buck bench at typical
-make test     # installs the Python requirements and runs the tests of the measurement code
+make test     # builds the model, installs the Python requirements and runs the tests
 ```
 
 `make signoff` runs every check and every corner of the stage, `make blocks` runs the four
@@ -81,6 +84,9 @@ block benches at tt, and `bash .ci/run` does what CI does. `make layout` draws t
 into `build/gds/`, and `make extract` writes the unit's merged netlist. Outside CI,
 `make crossings` runs the block benches at the crossings (`doc/crossings.rst`), `make codestep`
 steps the code while switching, and `make layout-plot` renders `doc/vasseg_unit_layout.png`.
+`make model` builds the real-number model with Verilator, `make model-sweep` runs it from 1 to
+100 mA with its transistor spot checks, and `make datasheet RUN="..."` writes
+`doc/datasheet.md` from a sign-off run and the sweep.
 
 ## Layout of the repository
 
@@ -89,10 +95,11 @@ steps the code while switching, and `make layout-plot` renders `doc/vasseg_unit_
 | `cells/` | one hand-written SPICE file a block, with the reason for each device size |
 | `benches/` | ngspice decks, one for each figure of the specification, and the block benches |
 | `layout/` | the gdstk script that draws the unit, the shifter and the generator, and the plot of the unit |
-| `vasseg/` | the sizing tables (`tables.py`), the finger merge, the crossings run and the measurement code that the benches call |
-| `tests/` | tests of the measurement code and the merge, on inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `model/` | the real-number SystemVerilog model of the stage with its filter, and its testbench |
+| `vasseg/` | the sizing tables (`tables.py`), the finger merge, the crossings run, the model's parameter extraction, runner and sweep, the datasheet generator and the measurement code that the benches call |
+| `tests/` | tests of the measurement code, the merge, the model and the datasheet, on inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the stage's configuration with the locked limits, one configuration for each drawn block, and the pending list |
-| `doc/` | the design review, the design notes, the crossings and the unit's layout plot |
+| `doc/` | the datasheet and its plots, the design review, the design notes, the crossings, the model sweep's tables and the unit's layout plot |
 
 ## Blocks
 
@@ -132,6 +139,9 @@ as four single-thread ngspice processes side by side.
 | current | vin_ma | mean avin current over 20 periods, code 111, 100 mA |
 | leakage | switch_ua, pvin_ua, vss_ua | code 000, sw held at Vin/2 |
 | powerup | gate_on_v, en_early_v | pvin and avin ramp in 10 us with vddl at 0, then vddl ramps in 50 us, pwm low, code 111 |
+| model_parameters | the model's parameters, and unit_fit_pct for the own row model_units | thirteen block runs, listed under Model below |
+| model | error_pts, with both efficiencies and every parameter | the model_parameters runs and the buck at 100 mA, code 111, side by side, then the model |
+| buck_point | efficiency_pct | one buck run at `--at code=N --at iload=A`, for the spot checks of `make model-sweep`; no row uses it, so sign-off does not run it |
 
 The powerup bench takes the PMOS gates' drive (pvin less the gate) over the whole window until
 vddl is valid, and the NMOS gates' drive until the supervisor's ok asserts. From then on pwm
@@ -160,6 +170,40 @@ should take about 45 minutes.
 | ron | 1 | 0.2 | 0.2 |
 | leakage | 2 | 0.2 | 0.1 |
 | unit_skew (vasseg_unit) | 4 | about 2 (side by side) | 1.9 |
+
+## Model
+
+`model/vasseg_model.sv` is a real-number SystemVerilog model of the stage with its output
+filter, which Verilator builds into `build/model/vasseg_model` (`make model`). It steps sw,
+the inductor current and the capacitor voltage in 10 ps steps. In each period the PMOS
+conducts through rp_route + rp_unit/n, where n is the number of enabled units, then both
+switches are off for the dead time while the inductor current, of either sign, charges the
+switch-node capacitance until a body diode clamps it, then the NMOS conducts, then the
+second dead time. Each channel's conductance ramps over its measured gate edge, and sw is
+solved implicitly each step, so a hard-switched edge and one that the inductor carries come
+out of the same charge balance. Each period draws the code's gate charge from avin and vddl,
+and the bias current flows all the time. The testbench trims the inductor current, the
+capacitor voltage, the sw start voltage and the duty by Newton steps until one period
+repeats itself with Vout at 1.8 V, then measures exactly 100 periods with the stored-energy
+correction of `vasseg/efficiency.py`. `vasseg/model.py` writes and checks the parameter file
+and runs the model.
+
+No parameter is typed into the model. `vasseg/model_parameters.py` takes them from thirteen
+single-thread ngspice runs of the stage at the corner given, six at a time.
+
+| Parameter | Run |
+|---|---|
+| rp_route, rp_unit, rn_route, rn_unit | Rp and Rn at codes 001, 010, 100 and 111 with 14.3 mA a unit drawn out of sw, fitted to route + unit/n |
+| q_base, q_unit, q_logic_base, q_logic_unit | avin and vddl charge per period at codes 000, 001, 010, 100 and 111 while switching at 100 mA, fitted to base + n unit |
+| i_bias, i_logic | avin and vddl current with pwm held low at code 000 |
+| sw_charge table | C-V sweep of sw at code 000, up and down in 300 ns each |
+| dead_rise, dead_fall, edge_p, edge_n | gate crossings at code 111, 100 mA, mean over the seven units |
+| vf_p, vf_n and their slopes | sw forced above pvin and below ground at 10 and 100 mA, code 000 |
+| vin, vlogic, period, filter | the corner, the bench period and the .param line of `benches/filter.inc` |
+
+The model's premise is that the seven units are identical, so its own row model_units holds
+the worst miss of any code from the two fits to 5 %. The planted missing group-4 unit breaks
+that premise by about 15 %.
 
 ## Documents
 
