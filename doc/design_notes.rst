@@ -205,10 +205,10 @@ wiring on each latch node, still inside its 3 ns budget.
 Real-number model
 -----------------
 
-The model bench (``signoff sim signoff/vasseg.toml model --corner tt``, on the extracted
-core with the schematic supervisor, at commit ce151bf with the model work not yet
-committed) took its parameters from its own block runs and gave 94.567 % at 100 mA, code
-111, against 94.568 % from the transistor buck in the same run. That 0.0015-point match is
+The model bench took its parameters from its own block runs on the extracted core, with
+the schematic supervisor, and gave 94.567 % at 100 mA, code 111, against 94.568 % from the
+transistor buck in the same run. It did so first in ``signoff sim signoff/vasseg.toml model
+--corner tt`` while the model was written, and again in CI 4988aa0. That 0.0015-point match is
 closer than the model deserves. No parameter was adjusted to get it, and the spot checks
 below show errors of up to 1.9 points elsewhere. The model's losses at that point are
 4.71 mW in the channels, straps, dcr and ESR, 3.13 mW of gate drive, 1.65 mW in the body
@@ -216,7 +216,8 @@ diodes during the dead times, 0.77 mW of V-I overlap while a channel's conductan
 0.05 mW of switch-node charge and 0.04 mW of bias, against 180 mW delivered.
 
 The block runs at the five corners and at 2.7 and 4.2 V at tt are in
-``doc/model_parameters.csv`` (``make model-sweep``). At tt they give these parameters.
+``doc/model_parameters.csv`` (``make model-sweep`` at 4d0a11c). At tt they give these
+parameters.
 
 .. list-table::
    :header-rows: 1
@@ -261,8 +262,8 @@ PMOS channel conducts backwards once sw is about a threshold above pvin, with it
 at pvin. The model takes the measured curve whatever carries it.
 
 The sweep itself is in ``doc/model_sweep.csv`` and the datasheet. The transistor spot checks
-at tt (``doc/spot_checks.csv``, buck_point runs of the same sweep) give the model's error
-across the range. The error is the model less the transistors.
+at tt (``doc/spot_checks.csv``, buck_point runs of the same ``make model-sweep``) give the
+model's error across the range. The error is the model less the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +314,7 @@ unit's channel resistance is taken at 14.3 mA, and one unit carrying 100 mA drop
 and reads about 4 % higher (next section).
 
 At code 111 and 100 mA the model's figures at ss_hot and ff_hot, 93.82 % and 93.37 %, lie
-0.05 and 0.22 points below the transistor buck rows of CI 2d3db1d (93.87 % and 93.59 %),
+0.05 and 0.22 points below the transistor buck rows of CI 4988aa0 (93.87 % and 93.59 %),
 whose circuits are the ones measured here.
 
 Failures and fixes

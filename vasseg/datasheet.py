@@ -668,6 +668,8 @@ def write_datasheet(context):
         spec = entry["spec"]
         least, typical, greatest = row_figures(entry)
         source = label if entry["values"] else "-"
+        if entry["values"] and spec["figure"].split(".")[0] == "model":
+            source = f"model, against the {label}"
         characteristic_rows.append([spec["about"], places_text(spec, corners), number(least), number(typical),
                                     number(greatest), spec["unit"], limit_text(spec), status_text(entry),
                                     source])

@@ -28,25 +28,29 @@ run named beside them.
 
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
-| Efficiency at 100 mA, code 111 | at least 85 % (stretch 90 %) | 93.59 % worst, 94.57 % at tt | ff_hot worst | extracted | CI 2d3db1d |
-| Vout error at 100 mA, code 111 | at most 2 % | 0.0091 % worst, 0.0021 % at tt | ss_cold worst | extracted | CI 2d3db1d |
-| Light-load gain at 10 mA, 3.6 V (code 001 93.06 %, code 111 84.50 %) | at least 3 points | 8.56 points | tt | extracted | CI 2d3db1d |
-| Dead time before sw rises | 0.5 to 5 ns | 2.49 to 3.03 ns | every corner | extracted | CI 2d3db1d |
-| Dead time before sw falls | 0.5 to 5 ns | 2.68 to 3.53 ns | every corner | extracted | CI 2d3db1d |
-| Dead time before sw rises, 20 mismatch samples a corner | 0.5 to 5 ns | 2.45 to 3.07 ns | every corner | extracted | CI 2d3db1d |
-| Dead time before sw falls, 20 mismatch samples a corner | 0.5 to 5 ns | 2.59 to 3.58 ns | every corner | extracted | CI 2d3db1d |
-| Rp + Rn at code 111, routing included | at most 1.5 ohm | 1.224 ohm | ss_hot | extracted, no wire resistance | CI 2d3db1d |
-| Gate charge error from 1:2:4 (group 1 is 29.9 pC) | at most 10 % | 1.14 % | tt | extracted | CI 2d3db1d |
-| Driver, level-shifter and bias current from Vin | at most 3 mA | 0.877 mA | tt | extracted | CI 2d3db1d |
-| Leakage into sw at Vin/2, every segment off (stretch) | at most 1 uA | 1.55 uA, missed | ff_hot (0.29 uA at ss_hot) | extracted | CI 2d3db1d |
-| Largest power-gate drive at power-up, before vddl is valid (own row) | at most 0.5 V | 0.386 V, 0.408 V with mismatch | ss_cold | extracted | CI 2d3db1d |
-| Model against transistors at 100 mA, code 111 (model 94.567 %, transistors 94.568 %) | at most 2 points | 0.0015 points | tt | model, on extracted block runs | model bench, ce151bf with the model work uncommitted |
-| Worst miss of the seven-unit fit of the model's parameters (own row) | at most 5 % | 0.50 % | tt | extracted | same run |
-| Model against transistors, spot checks at codes 001 and 111, 1 to 100 mA | | -1.85 to +0.67 points | tt | model and extracted | `make model-sweep` |
+| Efficiency at 100 mA, code 111 | at least 85 % (stretch 90 %) | 93.59 % worst, 94.57 % at tt | ff_hot worst | extracted | CI 4988aa0 |
+| Vout error at 100 mA, code 111 | at most 2 % | 0.0091 % worst, 0.0021 % at tt | ss_cold worst | extracted | CI 4988aa0 |
+| Light-load gain at 10 mA, 3.6 V (code 001 93.06 %, code 111 84.50 %) | at least 3 points | 8.56 points | tt | extracted | CI 4988aa0 |
+| Dead time before sw rises | 0.5 to 5 ns | 2.49 to 3.03 ns | every corner | extracted | CI 4988aa0 |
+| Dead time before sw falls | 0.5 to 5 ns | 2.68 to 3.53 ns | every corner | extracted | CI 4988aa0 |
+| Dead time before sw rises, 20 mismatch samples a corner | 0.5 to 5 ns | 2.45 to 3.07 ns | every corner | extracted | CI 4988aa0 |
+| Dead time before sw falls, 20 mismatch samples a corner | 0.5 to 5 ns | 2.59 to 3.58 ns | every corner | extracted | CI 4988aa0 |
+| Rp + Rn at code 111, routing included | at most 1.5 ohm | 1.224 ohm | ss_hot | extracted, no wire resistance | CI 4988aa0 |
+| Gate charge error from 1:2:4 (group 1 is 29.9 pC) | at most 10 % | 1.14 % | tt | extracted | CI 4988aa0 |
+| Driver, level-shifter and bias current from Vin | at most 3 mA | 0.877 mA | tt | extracted | CI 4988aa0 |
+| Leakage into sw at Vin/2, every segment off (stretch) | at most 1 uA | 1.55 uA, missed | ff_hot (0.29 uA at ss_hot) | extracted | CI 4988aa0 |
+| Largest power-gate drive at power-up, before vddl is valid (own row) | at most 0.5 V | 0.386 V, 0.408 V with mismatch | ss_cold | extracted | CI 4988aa0 |
+| Model against transistors at 100 mA, code 111 (model 94.567 %, transistors 94.568 %) | at most 2 points | 0.0015 points | tt | model, on extracted block runs | CI 4988aa0 |
+| Worst miss of the seven-unit fit of the model's parameters (own row) | at most 5 % | 0.50 % | tt | extracted | CI 4988aa0 |
+| Model less transistors, spot checks at codes 001 and 111, 1, 10 and 100 mA | none | -1.85 to +0.67 points | tt | model and extracted | `make model-sweep` at 4d0a11c |
 
-"CI 2d3db1d" is the whole `.ci/run` on a clean clone of commit 2d3db1d, with an empty HOME.
-The stage's configuration ended in SIGNOFF OPEN with only the model row open, and the three
-drawn blocks' configurations in SIGNOFF PASS.
+"CI 4988aa0" is the whole `.ci/run` on a clean clone of commit 4988aa0, with an empty HOME.
+The stage's configuration and the three drawn blocks' configurations all ended in SIGNOFF
+PASS, and every transistor figure equals that of the previous whole run (CI 2d3db1d), since
+the circuits did not change. The model's sweep from 1 to 100 mA, the best code for each load
+and the figures over the corners are in the datasheet, `doc/datasheet.md`.
+
+![Efficiency against load at tt, model lines and transistor spot checks](doc/datasheet_efficiency_tt.png)
 
 | Block | Area | DRC and LVS | Own row at its corners (extracted) |
 |---|---|---|---|
@@ -151,25 +155,29 @@ The drawn blocks' own rows use `benches/ls.sp`, `benches/dtg.sp` and `benches/un
 
 ### Bench times
 
-The whole of CI took 13.5 minutes on 8 cores in CI 2d3db1d, of which the stage's sign-off took
-10.1 minutes (86 CPU-minutes for the whole run) and the three drawn blocks' configurations 2.5
-minutes together. The times below come from `make times` on that run, which reads the start
-and end of each run folder. Each buck run is one single-thread ngspice process. The lightload
-figure is the wall time of its command, which runs four such processes side by side. The
-faults check reruns only the rows that its faults name. On a 2-core machine the whole run
-should take about 45 minutes.
+The whole of CI took 16.4 minutes on 8 cores in CI 4988aa0, of which the stage's sign-off took
+12.7 minutes and the three drawn blocks' configurations 2.0 minutes together. The times below
+come from `make times` on that run, which reads the start and end of each run folder. Each
+buck run is one single-thread ngspice process. The lightload figure is the wall time of its
+command, which runs four such processes side by side. The model bench runs its buck beside
+its thirteen block runs, which took 1.6 CPU-minutes together, and the model itself takes a few
+seconds. The faults check reruns only the rows that its faults name, and took half a minute.
+The runs add up to about 115 CPU-minutes, so on a 2-core machine the whole run should take
+about an hour. That is an estimate from these times, not a run on such a machine.
 
 | Bench | Runs | Sum of run times (min) | Longest run (min) |
 |---|---|---|---|
-| buck | 5 | 39.0 | 8.2 |
-| lightload | 1 | 7.9 (four processes) | 7.9 |
-| deadtime | 105 | 14.2 | 0.2 |
-| powerup | 45 | 11.9 | 0.4 |
-| current | 1 | 0.8 | 0.8 |
+| buck | 5 | 37.1 | 7.9 |
+| lightload | 1 | 7.5 (four processes) | 7.5 |
+| model | 1 | 5.2 (the buck with the block runs beside it) | 5.2 |
+| deadtime | 105 | 13.4 | 0.2 |
+| powerup | 45 | 11.5 | 0.3 |
+| current | 1 | 0.9 | 0.9 |
 | gatecharge | 1 | 0.7 | 0.7 |
-| ron | 1 | 0.2 | 0.2 |
-| leakage | 2 | 0.2 | 0.1 |
-| unit_skew (vasseg_unit) | 4 | about 2 (side by side) | 1.9 |
+| model_parameters | 1 | 0.3 (thirteen processes, 1.4 CPU-minutes) | 0.3 |
+| ron | 1 | 0.1 | 0.1 |
+| leakage | 2 | 0.1 | 0.1 |
+| unit_skew (vasseg_unit) | 4 | 5.2 | 1.3 |
 
 ## Model
 
@@ -207,6 +215,10 @@ that premise by about 15 %.
 
 ## Documents
 
+`doc/datasheet.md` is the stage's datasheet, with the efficiency against load for every code
+and the best code for each load. `vasseg/datasheet.py` generates it and its plots from a
+sign-off run's `spec/values.csv` and the model sweep's tables (`doc/model_sweep.csv`,
+`doc/model_parameters.csv` and `doc/spot_checks.csv`, written by `make model-sweep`).
 `doc/design_review.rst` keeps the design review of the plan, with the test or run that covers
 each finding. `doc/design_notes.rst` keeps each failure met during the design, with its cause
 and its fix, the runs made outside CI, and how the figures moved from schematic to extracted.
