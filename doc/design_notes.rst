@@ -212,8 +212,13 @@ transistor buck in the same run. It did so first in ``signoff sim signoff/vasseg
 closer than the model deserves. No parameter was adjusted to get it, and the spot checks
 below show errors of up to 1.9 points elsewhere. The model's losses at that point are
 4.71 mW in the channels, straps, dcr and ESR, 3.13 mW of gate drive, 1.65 mW in the body
-diodes during the dead times, 0.77 mW of V-I overlap while a channel's conductance ramps,
-0.05 mW of switch-node charge and 0.04 mW of bias, against 180 mW delivered.
+diodes during the dead times, 0.82 mW of switching loss and 0.04 mW of bias, against
+180 mW delivered. The switching loss is what the channels take beyond their on-resistance
+while their conductance ramps, as they carry the inductor current and charge the switch
+node. The model prints 0.77 mW of it as loss_overlap_mw and the last 0.05 mW as
+loss_node_mw. Over whole periods the node stores nothing, so loss_node_mw is what the
+implicit step dissipates on the node's capacitance, about half of dQ dv a step, rather than
+a loss of the circuit.
 
 The block runs at the five corners and at 2.7 and 4.2 V at tt are in
 ``doc/model_parameters.csv`` (``make model-sweep`` at 4d0a11c). At tt they give these

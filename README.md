@@ -163,7 +163,9 @@ command, which runs four such processes side by side. The model bench runs its b
 its thirteen block runs, which took 1.6 CPU-minutes together, and the model itself takes a few
 seconds. The faults check reruns only the rows that its faults name, and took half a minute.
 The runs add up to about 115 CPU-minutes, so on a 2-core machine the whole run should take
-about an hour. That is an estimate from these times, not a run on such a machine.
+about an hour. That is an estimate from these times, not a run on such a machine. A second
+whole run, on commit f552761 while other work shared the machine, gave the same figures in
+23.9 minutes, with every bench about 1.45 times slower.
 
 | Bench | Runs | Sum of run times (min) | Longest run (min) |
 |---|---|---|---|
