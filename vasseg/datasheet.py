@@ -14,6 +14,7 @@ import tempfile
 import textwrap
 import tomllib
 
+from vasseg.model_parameters import parse_spice_number, read_filter
 from vasseg.records import MeasurementError, parse_number
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -73,9 +74,6 @@ CODE_COLOURS = ("#1f77b4", "#ff7f0e", "#2ca02c", "#d62728", "#9467bd", "#8c564b"
 CORNER_STYLES = {"tt": "-", "ss_hot": "--", "ff_hot": ":"}
 FIGURE_DPI = 100
 
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 class DatasheetError(MeasurementError):
     pass
 
@@ -93,13 +91,6 @@ def need_file(path):
     if not os.path.isfile(path):
         raise DatasheetError(f"{shown_path(path)}: no such file")
     return path
-
-
-def spice_number(text, where):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
-    if not match:
-        raise DatasheetError(f"{where}: {text!r} is not a SPICE number")
-    return parse_number(match.group(1), where) * SPICE_SCALE.get(match.group(2), 1.0)
 
 
 def number(value):
@@ -431,22 +422,18 @@ def bench_parameters(path):
 
 def operating_facts(config):
     buck = bench_parameters(os.path.join(ROOT, "benches", "buck.sp"))
-    filter_deck = bench_parameters(os.path.join(ROOT, "benches", "filter.inc"))
-    facts = {}
-    for name, source, deck in (("period", buck, "buck.sp"), ("vout_target", buck, "buck.sp"),
-                               ("inductance", filter_deck, "filter.inc"),
-                               ("capacitance", filter_deck, "filter.inc"), ("dcr", filter_deck, "filter.inc"),
-                               ("esr", filter_deck, "filter.inc")):
-        if name not in source:
-            raise DatasheetError(f"benches/{deck}: no .param {name}")
-        facts[name] = spice_number(source[name], f"benches/{deck}: {name}")
+    facts = read_filter()
+    for name in ("period", "vout_target"):
+        if name not in buck:
+            raise DatasheetError(f"benches/buck.sp: no .param {name}")
+        facts[name] = parse_spice_number(buck[name], f"benches/buck.sp: {name}")
 
     stage_circuit = need_file(os.path.join(ROOT, "benches", "stage_circuit.inc"))
     with open(stage_circuit) as handle:
         match = re.search(r"^ibias\s+avin\s+ibias\s+(\S+)", handle.read(), re.MULTILINE)
     if not match:
         raise DatasheetError("benches/stage_circuit.inc: no ibias source")
-    facts["ibias"] = spice_number(match.group(1), "benches/stage_circuit.inc: ibias")
+    facts["ibias"] = parse_spice_number(match.group(1), "benches/stage_circuit.inc: ibias")
 
     corners = config["corner"]
     try:

@@ -55,7 +55,7 @@ def printed_figures(path):
     return figures
 
 
-def run_folder(out, bench, point):
+def sim_folder(out, bench, point):
     folder = os.path.join(out, "spec", bench, point)
     if not os.path.isdir(folder):
         raise MeasurementError(f"{folder}: no run folder (see {out}.log)")
@@ -68,9 +68,9 @@ def extract_parameters(base, jobs):
     vin_out = os.path.join(base, "parameters_vin")
     signoff_sim("model_parameters", CORNERS, {}, corner_out, jobs)
     signoff_sim("model_parameters", ["tt"], {"vdd": VIN_POINTS}, vin_out, jobs)
-    folders = {(corner, None): run_folder(corner_out, "model_parameters", corner) for corner in CORNERS}
+    folders = {(corner, None): sim_folder(corner_out, "model_parameters", corner) for corner in CORNERS}
     for vin in VIN_POINTS:
-        folders[("tt", vin)] = run_folder(vin_out, "model_parameters", f"tt_vdd_{vin}")
+        folders[("tt", vin)] = sim_folder(vin_out, "model_parameters", f"tt_vdd_{vin}")
     return folders
 
 
@@ -104,7 +104,7 @@ def spot_checks(base, parameter_path, jobs):
     rows = []
     for number in SPOT_CODES:
         for load in SPOT_LOADS:
-            folder = run_folder(out, "buck_point", f"tt_code_{float(number)}_iload_{load}")
+            folder = sim_folder(out, "buck_point", f"tt_code_{float(number)}_iload_{load}")
             transistor = printed_figures(os.path.join(folder, "command.log"))["efficiency_pct"]
             code = format(number, "03b")
             predicted = model.run(parameter_path, code, load)["efficiency_pct"]
