@@ -155,7 +155,7 @@ Minor findings
    * - About 100 mA flows in the NMOS body diode during each dead time.
      - The NMOS array gets an n-well collector ring on avin, and the level shifters are
        placed away from it.
-     - The drawn unit (``layout/vasseg_layout.py``) and the DRC and LVS of
+     - The drawn unit (``layout/unit.py``) and the DRC and LVS of
        ``signoff/vasseg_unit.toml``.
 
 Minor findings of the first cut
