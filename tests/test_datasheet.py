@@ -212,3 +212,20 @@ def test_run_name_is_required(capsys):
         datasheet.main([])
     assert stop.value.code == 2
     assert "--run" in capsys.readouterr().err
+
+
+def test_values_named_inside_their_signoff_folder(written):
+    paths, text = written
+    header = text.splitlines()[2]
+    assert "--values SIGNOFF/vasseg/spec/values.csv" in header
+    assert datasheet.ABSOLUTE_PATH.search(text) is None
+
+
+def test_absolute_path_is_refused(tmp_path, capsys):
+    paths = inputs(str(tmp_path))
+    argv = ["--run", f"synthetic test in {tmp_path}"]
+    for option, path in paths.items():
+        argv += [f"--{option.replace('_', '-')}", path]
+    assert datasheet.main(argv) == 2
+    assert "absolute path" in capsys.readouterr().err
+    assert os.listdir(paths["out"]) == []
