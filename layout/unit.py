@@ -11,6 +11,8 @@ from drawing import (
 
 FINGER_W_P, FINGER_W_N = 5.0, 4.0     # driver finger widths: w/nf in cells/vasseg_drv_p.spice and _n.spice
 POWER_W = 12.0                        # power-array finger width (cells/vasseg_unit.spice)
+POWER_L = {"p": 0.5, "n": 0.65}       # power-array gate lengths (cells/vasseg_unit.spice)
+DRIVER_L = 0.5
 ROW_PITCH = 13.97                     # power rows: 12 um diffusion, gate bars both sides, a tap strip between
 STRAP_SPACE = 0.4                     # metal-3 and metal-4 straps wider than 3 um keep 0.4 um apart
 SLOT_GAP = 1.0                        # between the devices of a driver row
@@ -31,6 +33,16 @@ DRIVERS = {
         ("middle", ("final_p", 14, ["rail", "gate"]), ("final_n", 32, ["rail", "gate"])),
     ],
 }
+
+
+def row_length(nf, l):
+    """Diffusion length of a row of nf fingers of gate length l between 0.29 um stripes."""
+    return nf * (l + SD) + SD
+
+
+def array_width(kind, nf):
+    """Outer width of a power array's tap ring with its two gate spines, for rows of nf fingers."""
+    return 2 * 0.41 + 2 * 2.0 + row_length(nf, POWER_L[kind])
 
 
 def column_net(nets, j):
@@ -57,7 +69,7 @@ def draw_driver(kind, bus_x0, bus_x1):
     info = {"jumpers": {}}
     placed = []
     for gate_net, pdev, ndev in slots:
-        width = max(pdev[1], ndev[1]) * 0.79 + SD
+        width = row_length(max(pdev[1], ndev[1]), DRIVER_L)
         p = finger_row(cell, x, py0, pdev[1], FINGER_W_P, "p", gate="bottom")
         n = finger_row(cell, x, ny0, ndev[1], FINGER_W_N, "n", gate="top")
         placed.append((gate_net, pdev, ndev, p, n, x, width))
@@ -158,7 +170,7 @@ def draw_array(cell, kind, x0, y0, rows, nf, strap_ends):
     ring = 0.41
     spine_l = (x0 + ring + 0.5, x0 + ring + 1.5)
     xr = spine_l[1] + 0.5
-    width = nf * 0.79 + SD
+    width = row_length(nf, POWER_L[kind])
     spine_r = (xr + width + 0.5, xr + width + 1.5)
     x1 = spine_r[1] + 0.5 + ring
     d0 = y0 + ring + 0.88
@@ -170,7 +182,7 @@ def draw_array(cell, kind, x0, y0, rows, nf, strap_ends):
     straps = [("s" if i % 2 == 0 else "d", xr + i * (ws + STRAP_SPACE), xr + i * (ws + STRAP_SPACE) + ws) for i in range(n_straps)]
     taps = []
     for k, d in enumerate(ds):
-        finger_row(cell, xr, d, nf, POWER_W, kind, gate="both",
+        finger_row(cell, xr, d, nf, POWER_W, kind, l=POWER_L[kind], gate="both",
                    straps=[("s", d, d + 5.85), ("d", d + 6.15, d + POWER_W)])
         for side, yc in (("bottom", d - 0.395), ("top", d + POWER_W + 0.395)):
             rect(cell, M1, spine_l[0], yc - 0.13, spine_r[1], yc + 0.13)
@@ -207,16 +219,20 @@ def draw():
     ring = 0.41
     # P array, its x, from the P driver's final slot
     slots_p = DRIVERS["p"]
-    final_x = xd + sum(max(p[1], n[1]) * 0.79 + SD + SLOT_GAP for _, p, n in slots_p[:-1])
-    final_w = max(slots_p[-1][1][1], slots_p[-1][2][1]) * 0.79 + SD
-    array_w = 2 * ring + 2 * 2.0 + 50 * 0.79 + SD
+    final_x = xd + sum(row_length(max(p[1], n[1]), DRIVER_L) + SLOT_GAP for _, p, n in slots_p[:-1])
+    final_w = row_length(max(slots_p[-1][1][1], slots_p[-1][2][1]), DRIVER_L)
+    array_w = array_width("p", 50)
     ax0 = final_x + (final_w - array_w) / 2
     ax0 = math.floor(ax0 * 200) / 200
-    cx0 = ax0 - ring - 0.9   # collector ring round the N array
-    cx1 = ax0 + array_w + 0.9 + ring
+    # The N array's longer gates make it wider than the P array. It shares the P array's right
+    # edge and grows to the left over the N driver, so that both drivers and the vss strap stay put.
+    n_array_width = array_width("n", 50)
+    axn0 = round(ax0 + array_w - n_array_width, 3)
+    cx0 = axn0 - ring - 0.9   # collector ring round the N array
+    cx1 = axn0 + n_array_width + 0.9 + ring
 
     # N driver, mirrored: bus on top
-    drv_n, info_n = draw_driver("n", ax0 + ring + 0.5 - xd, ax0 + array_w - ring - 0.5 - xd)
+    drv_n, info_n = draw_driver("n", axn0 + ring + 0.5 - xd, axn0 + n_array_width - ring - 0.5 - xd)
     hn = info_n["height"]
     cell.add(gdstk.Reference(drv_n, (xd, hn), x_reflection=True))
     bus_n = (hn - info_n["bus"][1], hn - info_n["bus"][0])
@@ -231,7 +247,7 @@ def draw():
     yc1 = yp1 + 0.9 + ring
     dn_bar = (yp1 + 0.4, yp1 + 0.4 + 2.5)
     dp_bar = (dn_bar[1] + 0.4, dn_bar[1] + 0.4 + 2.5)
-    arr_n = draw_array(cell, "n", ax0, yp0, 2, 50, {"s": (vss_bar[0], yp1), "d": (d0n + 6.15, dn_bar[1])})
+    arr_n = draw_array(cell, "n", axn0, yp0, 2, 50, {"s": (vss_bar[0], yp1), "d": (d0n + 6.15, dn_bar[1])})
     guard_ring(cell, cx0, yc0, cx1, yc1, "ntap", width=ring, nwell=True)
 
     # P array block
@@ -258,9 +274,11 @@ def draw():
     # bars, metal 3 and 4
     bx0, bx1 = arr_p["xr"], arr_p["xr"] + arr_p["width"]
     right = max(cx1 + 0.33, xd + info_p["width"] + 0.5) + 1.0
-    for bar in (pvin_bar, dp_bar, dn_bar):
+    nx0 = min(bx0, arr_n["xr"])
+    for bar in (pvin_bar, dp_bar):
         via_stack(cell, bx0, bar[0], bx1, bar[1], "m3", "m4", aligned=True)
-    via_stack(cell, bx0, vss_bar[0], right + side, vss_bar[1], "m3", "m4", aligned=True)
+    via_stack(cell, nx0, dn_bar[0], bx1, dn_bar[1], "m3", "m4", aligned=True)
+    via_stack(cell, nx0, vss_bar[0], right + side, vss_bar[1], "m3", "m4", aligned=True)
 
     # side straps: avin left, vss right, full height, metal 1 to 4 where rails meet them
     rect(cell, M4, 0, 0, side, top)
