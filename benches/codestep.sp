@@ -7,6 +7,7 @@ Vasseg code step 111 to 001 and back while switching, 100 mA
 .include ../cells/vasseg_ls.spice
 .include ../cells/vasseg_dtg.spice
 .include ../cells/vasseg_sup.spice
+.include ../cells/vasseg_zcd.spice
 .include ../cells/vasseg_drv_p.spice
 .include ../cells/vasseg_drv_n.spice
 .include ../cells/vasseg_unit.spice
@@ -37,7 +38,7 @@ vavin avin 0 {vdd}
 vvddl vddl 0 {vlogic}
 ibias avin ibias 10u
 
-* Pwm and code through kit 1.8 V buffers
+* Pwm, code and dcm through kit 1.8 V buffers, forced PWM
 vpwm pwm_source 0 pulse(0 {vlogic} 0 0.2n 0.2n {duty*period-0.2n} {period})
 xbuffer_pwm pwm_source 0 0 vddl vddl pwm sky130_fd_sc_hd__buf_2
 vcode0 code0_source 0 {vlogic}
@@ -49,8 +50,10 @@ vcode_step code_step_source 0 pwl(0 {vlogic}
 xbuffer_en0 code0_source 0 0 vddl vddl en0 sky130_fd_sc_hd__buf_2
 xbuffer_en1 code_step_source 0 0 vddl vddl en1 sky130_fd_sc_hd__buf_2
 xbuffer_en2 code_step_source 0 0 vddl vddl en2 sky130_fd_sc_hd__buf_2
+vdcm dcm_source 0 0
+xbuffer_dcm dcm_source 0 0 vddl vddl dcm sky130_fd_sc_hd__buf_2
 
-xstage pvin avin vddl 0 pwm en0 en1 en2 ibias sw vasseg_stage
+xstage pvin avin vddl 0 pwm en0 en1 en2 dcm ibias sw out vasseg_stage
 .ic v(ibias)=1.2
 
 .include filter.inc

@@ -7,6 +7,7 @@ Vasseg gate charge per segment group from avin
 .include ../cells/vasseg_ls.spice
 .include ../cells/vasseg_dtg.spice
 .include ../cells/vasseg_sup.spice
+.include ../cells/vasseg_zcd.spice
 .include ../cells/vasseg_drv_p.spice
 .include ../cells/vasseg_drv_n.spice
 .include ../cells/vasseg_unit.spice

@@ -8,6 +8,7 @@ Vasseg switch-node leakage at Vin/2 with every segment off
 .include ../cells/vasseg_ls.spice
 .include ../cells/vasseg_dtg.spice
 .include ../cells/vasseg_sup.spice
+.include ../cells/vasseg_zcd.spice
 .include ../cells/vasseg_drv_p.spice
 .include ../cells/vasseg_drv_n.spice
 .include ../cells/vasseg_unit.spice

@@ -1,6 +1,8 @@
 Vasseg power-up with vddl late, pwm low, code 111
 .param vdd=3.6 vlogic=1.8
 .param code0=1 code1=1 code2=1 iload=0.1 vout_target=1.8
+* dcm high, because the zero-cross latch can come up set or clear
+.param dcm=1
 .param il0=0 vc0=0
 .param vin_ramp=10u vddl_start=15u vddl_ramp=50u stop=70u
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -8,6 +10,7 @@ Vasseg power-up with vddl late, pwm low, code 111
 .include ../cells/vasseg_ls.spice
 .include ../cells/vasseg_dtg.spice
 .include ../cells/vasseg_sup.spice
+.include ../cells/vasseg_zcd.spice
 .include ../cells/vasseg_drv_p.spice
 .include ../cells/vasseg_drv_n.spice
 .include ../cells/vasseg_unit.spice
@@ -25,8 +28,8 @@ vavin avin 0 pwl(0 0 {vin_ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {vddl_start} 0 {vddl_start + vddl_ramp} {vlogic})
 ibias avin ibias 10u
 
-* Pwm low and code 111 through kit 1.8 V buffers
-* The code comes from logic on vddl, so its sources rise with vddl.
+* Pwm low, code 111 and dcm through kit 1.8 V buffers
+* The code and dcm come from logic on vddl, so their sources rise with vddl.
 vpwm pwm_source 0 0
 xbuffer_pwm pwm_source 0 0 vddl vddl pwm sky130_fd_sc_hd__buf_2
 vcode0 code0_source 0 pwl(0 0 {vddl_start} 0 {vddl_start + vddl_ramp} {vlogic*code0})
@@ -35,8 +38,10 @@ vcode2 code2_source 0 pwl(0 0 {vddl_start} 0 {vddl_start + vddl_ramp} {vlogic*co
 xbuffer_en0 code0_source 0 0 vddl vddl en0 sky130_fd_sc_hd__buf_2
 xbuffer_en1 code1_source 0 0 vddl vddl en1 sky130_fd_sc_hd__buf_2
 xbuffer_en2 code2_source 0 0 vddl vddl en2 sky130_fd_sc_hd__buf_2
+vdcm dcm_source 0 pwl(0 0 {vddl_start} 0 {vddl_start + vddl_ramp} {vlogic*dcm})
+xbuffer_dcm dcm_source 0 0 vddl vddl dcm sky130_fd_sc_hd__buf_2
 
-xstage pvin avin vddl 0 pwm en0 en1 en2 ibias sw vasseg_stage
+xstage pvin avin vddl 0 pwm en0 en1 en2 dcm ibias sw out vasseg_stage
 
 * Filter and load, starting discharged
 .include filter.inc

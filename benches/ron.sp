@@ -8,6 +8,7 @@ Vasseg on-resistance at code 111 with 100 mA drawn out of sw
 .include ../cells/vasseg_ls.spice
 .include ../cells/vasseg_dtg.spice
 .include ../cells/vasseg_sup.spice
+.include ../cells/vasseg_zcd.spice
 .include ../cells/vasseg_drv_p.spice
 .include ../cells/vasseg_drv_n.spice
 .include ../cells/vasseg_unit.spice

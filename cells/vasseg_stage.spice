@@ -1,16 +1,20 @@
 * Vasseg segmented push-pull power stage, schematic level
 
-.subckt vasseg_stage pvin avin vddl vss pwm en0 en1 en2 ibias sw
+.subckt vasseg_stage pvin avin vddl vss pwm en0 en1 en2 dcm ibias sw vout
 
 * Level shifters
 xls_pwm pwm pwm_v pwm_vb vddl avin vss vasseg_ls
 xls_en0 en0 en_ls0 en_lsb0 vddl avin vss vasseg_ls
 xls_en1 en1 en_ls1 en_lsb1 vddl avin vss vasseg_ls
 xls_en2 en2 en_ls2 en_lsb2 vddl avin vss vasseg_ls
+xls_dcm dcm dcm_v dcm_vb vddl avin vss vasseg_ls
 
 * Dead time and supervisor
 xdtg pwm_v ibias phase_p phase_nb avin vss vasseg_dtg
-xsup en_ls0 en_ls1 en_ls2 ibias en_0 en_1 en_2 enb_0 enb_1 enb_2 vddl avin vss vasseg_sup
+xsup en_ls0 en_ls1 en_ls2 lsoff ibias en_0 en_1 en_2 enb_0 enb_1 enb_2 vddl avin vss vasseg_sup
+
+* Zero-cross comparator, sensing the NMOS array's drain against its own vss
+xzcd dn vss phase_p phase_nb dcm_v ibias sw vout lsoff avin vss vasseg_zcd
 
 * Group 1
 xunit1 phase_p phase_nb en_0 enb_0 dp dn pvin avin vss vasseg_unit
@@ -51,5 +55,11 @@ cwire_dn dn vss 100f
 cwire_sw sw vss 1p
 * Level-shifted pwm from its shifter to the generator
 cwire_pwm_v pwm_v vss 20f
+* Diode-emulation lines between the shifters, the comparator beside the NMOS array and the
+* supervisor, each about 300 um of metal 2
+cwire_dcm_v dcm_v vss 40f
+cwire_lsoff lsoff vss 40f
+* The comparator's sense pair runs a few tens of um from the array to its inputs.
+cwire_sense dn vss 10f
 
 .ends vasseg_stage

@@ -469,3 +469,292 @@ Model trim did not settle at light load
    ``test_trim_settles_where_the_dead_time_swings_sw`` runs that point on the extracted tt
    parameters and failed on the earlier trim.
 
+
+Supervisor gating for diode emulation
+-------------------------------------
+
+The supervisor now gates each enable bit in one small cell, ``vasseg_sup_gate``, placed three
+times, and its enb nand takes a third input from lsoff through one inverter. From lsoff rising
+to the group-4 enb line at avin/2 takes 0.55 to 1.19 ns over the five corners of
+``signoff/vasseg_sup.toml`` on the extracted supervisor, well inside its 3 ns share of the
+10 ns zero-cross loop.
+
+A second dcm parameter lost another one
+   The stage benches raise dcm over the default that ``benches/stage_circuit.inc`` gives. A
+   second ``.param dcm=1`` line does win, but ngspice then reports a later parameter written
+   without braces as unknown (a scratch deck lost the last parameter of the next line). A
+   bench raises dcm with ``alterparam dcm = 1`` and ``reset`` before its analysis, and a run
+   that printed ``v(xstage.dcm_v)`` read 0 V before and 3.6 V after.
+
+Shifter working level read from a toggled input
+   The first measure of the vddl level at which the shifters start to work toggled a
+   shifter's input and took the first output edge in each direction. It read the shifter's
+   speed as much as its level. At ss, -40 C and 2.7 V it gave 1.15 V with a 10 MHz toggle and
+   0.81 V with a 1 MHz one, where vddl moves 90 mV between edges. Read that way, ok seemed to
+   assert up to 48 mV before the shifters worked at the slow crossings. The bench now ramps two shifters whose latches come up against their
+   inputs, one with the input high and one low, and takes the vddl at which the later one
+   flips. On the extracted supervisor ok then asserts 85 to 219 mV above that level.
+
+Block bench voided at every corner but tt
+   ``benches/sup.sp`` set its own ``.temp 27``, so signoff refused each run at another
+   temperature. The line is gone. ngspice's default is 27 C, so the tt figures of the bench
+   and of ``make crossings`` are unchanged.
+
+Switch-node leakage at 125 C
+----------------------------
+
+The stretch row allows at most 1 uA into sw at Vin/2 with every segment off, at ss_hot and
+ff_hot. The extracted core gives 1.55 uA at ff_hot and 0.29 uA at ss_hot. The leakage bench
+splits the ff_hot figure into 1.63 uA that flows from sw into vss and 0.08 uA that flows into
+sw from pvin, so the NMOS array carries it and the PMOS array cancels a little of it. The
+zero-cross comparator added with diode emulation does not move it (1.5521 uA).
+
+One unit's NMOS array alone (1.2 mm, nf = 100, L = 0.5 um, drain at 2.1 V, gate, source and
+body at 0 V, 125 C, a scratch ngspice deck) leaks 232.8 nA in the kit's ff section. Its drain
+junction takes 2.2 nA of that and the gate-induced drain leakage is below 1 fA, so 99 % is
+subthreshold channel current. Seven units give the bench's 1.63 uA. In the bench the NMOS
+gates sit 22 nV above vss, so the drivers already hold them as far off as the stage's rails
+allow. A lower off level would need a rail below vss, which the stage does not have.
+
+The kit's sf section, not ff, is the worst case for this current, because it moves the
+g5v0d10v5 NMOS threshold by -45 mV against -20 mV in ff. At the sf crossing (125 C, 4.2 V,
+not a corner of the row) the bench gives 3.56 uA.
+
+The channel current falls faster with a longer channel than the on-resistance rises. In the
+same device runs, the leakage at ff_hot times the on-resistance at ss_hot, a figure that does
+not depend on the width, falls from 690 nA ohm for a unit at L = 0.5 um to 549 at 0.6 um,
+461 at 0.65 um and 393 at 0.7 um. The finger width moves it much less: 14 um fingers give
+652 and 10 um fingers 747, and 15 um is the model's bin edge.
+
+Three channels were tried. Each ran on a configuration under ``build/`` whose unit is the
+merged extraction with only the NMOS array's device line edited, together with a copy of the
+schematic edited the same way, because signoff checks that the two match. The wiring
+capacitance stays as drawn for L = 0.5 um, so these are estimates of a redrawn unit, not
+extractions of one. The efficiency ran at ff_hot only, the worst corner of the efficiency
+row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS array a unit
+     - Leakage at ff_hot
+     - At ss_hot
+     - At the sf crossing
+     - Rp + Rn at ss_hot
+     - Group 1 gate charge at tt
+     - Efficiency at 100 mA, ff_hot
+   * - As drawn, 1.2 mm, L = 0.5 um
+     - 1.55 uA
+     - 0.29 uA
+     - 3.56 uA
+     - 1.224 ohm
+     - 29.85 pC
+     - 93.59 %
+   * - 1: 1.2 mm, L = 0.6 um
+     - 1.02 uA
+     - 0.25 uA
+     - 2.08 uA
+     - 1.311 ohm
+     - 30.93 pC
+     - 93.38 %
+   * - 2: 1.2 mm, L = 0.65 um
+     - 0.75 uA
+     - 0.21 uA
+     - 1.53 uA
+     - 1.353 ohm
+     - 31.43 pC
+     - 93.26 %
+   * - 3: 1.728 mm (nf = 144), L = 0.7 um
+     - 0.86 uA
+     - 0.27 uA
+     - 1.71 uA
+     - 1.217 ohm
+     - 35.70 pC
+     - 93.23 %
+
+The first attempt misses by 2 %. The second meets the row and keeps every locked row that
+was run on it with margin. Besides the figures above, two buck runs at 10 mA and tt gave
+92.64 % at code 001 and 83.79 % at code 111, a light-load gain of 8.85 points against 8.56
+as drawn. The dead times over the five corners were 2.47 to 3.00 ns before sw rises and 2.69
+to 3.54 ns before it falls, the avin current at tt was 0.918 mA against 0.877 mA, and the
+gate charge error from 1:2:4 was 0.89 %. It spends 0.13 ohm of the 0.28 ohm margin of the
+on-resistance row and 0.33 points at ff_hot. The third attempt keeps the on-resistance, but
+it needs 20 % more gate charge and 44 % more NMOS array, and it leaks more than the second.
+The power-up, mismatch and model rows were not run on any attempt, and the unit's own skew row
+needs the redrawn layout.
+
+The second attempt is the one to keep: ``xpower_n`` in ``vasseg_unit`` at l = 0.65 with its
+width, fingers and junctions unchanged, since the stripes between the gates do not change
+with the channel length. Because the stage rows run on the extracted unit, the change waits
+for the NMOS array to be redrawn with 0.65 um gates.
+
+Zero-cross comparator
+---------------------
+
+``vasseg_zcd`` senses dn against the NMOS array's own vss with a common-gate NMOS pair. sense
+drives the source of the diode-connected side, so that common_gate follows dn, and the
+reference side compares its current with an equal PMOS load. The excess of the load over the
+reference device flows into a diode, so that node never rails while the comparator waits, and
+a 4:1 mirror of that excess against a third PMOS current sets the latch when the excess falls
+under 15 % of the load. Set needs the blanking to be over, dcm_v high and phase_p low, clear
+needs phase_p high, and dcm_v low blocks only new sets.
+
+Every current comes from ibias through NMOS mirrors whose sources are switched by the armed
+enable, so the comparator draws nothing outside the window and its bias starts as soon as the
+window opens. No node is sampled or held. The PMOS bias ``bias_p`` is a plain diode with
+small loads, which drifts up toward avin while off and comes down within the blanking.
+common_gate is pulled to avin while off, because the sense side then discharges it in about a
+nanosecond, and out1 is held near avin less a threshold through the blanking, so that the
+start reads as not tripped. The blanking ramp from ibias (10.5 to 13.4 ns after phase_nb falls)
+covers the start of the bias. The trip level is set by the 15 % threshold and by the
+resistance of the switch ``trip`` in the sense path, a 5 V NMOS in triode that follows Rn over
+the corners. The gate on ibias is the 5.4 um2 mirror, the blanking ramp's 4.2 um2 and the cascodes' 4 um2,
+less than the previous cell's.
+
+The armed current is about 15 to 23 uA on the schematic, against the plan's 5 uA, which gave
+37 to 51 ns of delay. The limit of ``armed_current`` in ``signoff/vasseg_zcd.toml`` is now
+25 uA. The reason is energy: at 1 mA in PFM the window (the NMOS interval, about 200 ns) comes
+once every 4.2 us, so 25 uA at 3.6 V costs 4.5 uW, within the 5 uW that the loss estimate
+allows for the comparator. The delay row stays at 6 ns, which is the comparator's share of the
+10 ns loop.
+
+Figures
+~~~~~~~
+
+``benches/zcd.sp`` drives three copies from the real generator: one turns a unit's NMOS off in
+three 40 mA pulses through a stand-in for the supervisor's lsoff path, one sees a slow ramp of
+sense for the trip level, and one loses dcm_v between two NMOS intervals. On the schematic
+(``ngspice -b`` in ``build/zcd2/``, the third pulse) the figures are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip level (mV)
+     - Delay (ns)
+     - Current at NMOS turn-off (mA)
+     - Armed current (uA)
+     - Idle current (uA)
+   * - tt
+     - -10.5
+     - 11.8
+     - +0.16
+     - 16.7
+     - 0.052
+   * - ss_hot
+     - -13.0
+     - 13.7
+     - -2.32
+     - 14.9
+     - 0.045
+   * - ff_hot
+     - -15.4
+     - 11.1
+     - +1.59
+     - 23.1
+     - 0.095
+
+In every run the latch set in one pulse was clear in the next PMOS interval, dcm_v low left a
+set latch alone and blocked the next set, and sw sat within 0.1 mV of Vout 0.3 us after lsoff
+set.
+
+The drawn cell passes DRC and LVS. ``signoff run signoff/vasseg_zcd.toml`` gives on the
+extracted cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current at NMOS turn-off (mA)
+     - Delay (ns)
+     - Armed current (uA)
+     - Idle current (uA)
+   * - tt
+     - -1.97
+     - 16.5
+     - 21.2
+     - 0.062
+   * - ss_hot
+     - -4.47
+     - 19.3
+     - 16.2
+     - 0.098
+   * - ff_hot
+     - -0.84
+     - 15.8
+     - 33.4
+     - 0.104
+   * - sf_hot
+     - -1.13
+     - 15.9
+     - 32.1
+     - 0.139
+
+The current at turn-off passes at all four corners. The delay, the armed current at ff_hot and
+sf_hot and the idle current at ff_hot and sf_hot still miss and stand in ``signoff/pending``.
+The extracted cell is 4 to 6 ns slower than the schematic, mostly from about 20 fF of wiring
+on each of out1 and out2. The layout now starts load_ref, threshold and the latch PMOS above
+their NMOS partners, which took the extracted delay from 23 to 27 ns down to 16 to 19 ns. Why
+the extracted armed current at ff_hot is 10 uA above the schematic's was not traced. The idle
+current is probably the subthreshold current of the loads on ``bias_p`` near the end of a gap.
+
+At the stage level on the schematic (``signoff sim signoff/vasseg.toml zcd_pulse --samples 0``,
+output in ``build/zcd2/pulse_*``) the current at turn-off is -2.22 mA at tt, -4.84 mA at
+ss_hot and -1.10 mA at ff_hot. These are 2 to 3 mA more negative than the block bench, because
+the supervisor and driver in the stage are slower than the bench's stand-in, and ss_hot is
+within 0.2 mA of the limit. ``buck_dcm`` at ff_hot on the schematic (``build/zcd2/dcm_ff``)
+gave no set of lsoff in 20 periods at 100 mA, with a valley of 72 mA. Mismatch was not simulated. From 100 pairs of each size in the
+kit's ``tt_mm`` section, measured for the previous cell, the input pair (45 um2 a side) gives
+about 1.2 mV one sigma. The 4 um2 PMOS loads at 4.5 uA were not measured.
+
+Earlier attempts
+~~~~~~~~~~~~~~~~
+
+Held bias
+   The previous cell sampled ``bias_p`` and kept the pair's gate by charge between NMOS
+   intervals, so that each interval started near full bias on 5 uA. On the schematic it worked,
+   with a trip level 20 to 35 mV below zero to absorb 37 to 51 ns of delay. Extracted, it set
+   lsoff 21 to 23 ns early at tt, ff_hot and sf_hot (+18 mA) and 113 ns late at ss_hot
+   (-32 mA), and drew 4.6 to 46 uA while armed, because about 1 fF of coupling from each of
+   several nets swinging by the supply moved the held levels by about 0.1 V. An 80 fF hold
+   capacitor made the schematic worse (-8.7 mA at tt). Every bias now comes from ibias through
+   switched mirrors, with no held node.
+
+Bias start slower than the blanking
+   With ``bias_p`` pulled to avin while off and out1 free, at ss_hot the reference side pulled
+   out1 to vss at the start and the loads took about 15 ns to come up, so lsoff set at the end
+   of the blanking (static trip level -54 mV, +28 mA at turn-off). Leaving ``bias_p`` as a plain
+   diode and holding out1 up through the blanking fixed it.
+
+Trip level too close to zero
+   With a 450 ohm trip switch, the extracted cell turned off at -2.8 to -5.4 mA and the stage at
+   -3.0 to -5.8 mA. A 900 ohm switch moves the trip level by about 2 mV at tt and more at ss_hot,
+   where Rn is higher.
+
+PMOS input pair too slow to start
+   A PMOS pair on the array's drain, with its n-well on avin and its tail off between
+   intervals, left the tail about 2 V to charge on 2 uA, and the fall of dn to -0.8 V pulled
+   its output below vss. The latch set 14 ns after phase_nb fell with dn still at -60 mV.
+
+Gate of the common-gate pair recharged from below
+   With the pair's gate left to fall between intervals, 100 to 200 fF took 30 to 60 ns to
+   recharge on 1 uA. The gate now starts from avin and is discharged by the sense side.
+
+Output railed into the input's channel
+   A common-gate output that fell to the input's source put the input into triode and loaded
+   it with about 100 fF of channel, so it took 40 ns or more to come back. The excess now flows
+   into a diode.
+
+Boost of the bias during blanking
+   A ninefold bias current during the blanking settled faster, but at its end the loads fell
+   faster than the pair's gate could follow and set the latch. It also moved the resistive
+   part of the trip level by 9x. The boost was taken out.
+
+Stand-in shifter at 4.2 V
+   The bench first drove its avin inverter pairs from the kit buffer on vlogic. At ff_hot,
+   1.98 V into a 4.2 V inverter does not turn its PMOS off, so phase_nb never fell. The
+   stand-ins now take a source at vdd through 1 kohm, as in ``benches/dtg.sp``.
+
+Block benches at the crossings
+   ``python3 -m vasseg.crossings --benches zcd`` ran on the previous cell with a 2.5 uA blanking
+   ramp (output in ``build/zcd/``). It was not run on the present cell.

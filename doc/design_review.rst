@@ -186,6 +186,95 @@ Minor findings of the first cut
      - None. This lies outside the specified 2.7 to 4.2 V and is left for later work.
      - Not covered.
 
+Review of the modes
+-------------------
+
+The section of the plan that adds diode emulation with PFM, automatic selection and the
+controller logic was reviewed in the same way, by reading and hand calculation. Diode
+emulation and PFM are built. Automatic selection and its logic are not, and what is missing is
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - PFM at 1 mA, tt, code 001. The plan cleared the zero-cross latch while phase_p was
+       low, which is the NMOS interval and the whole PFM gap. A reset-dominant latch then
+       never sets, the NMOS stays on through the gap and the current reverses to about
+       -0.78 A. A set-dominant latch turns the NMOS back on at each dip of the ring.
+     - Serious
+     - The set path is armed only while phase_p is low, dcm_v is high and the blanking has
+       passed. The latch is cleared while phase_p is high, when phase_nb already holds every
+       NMOS off, so set and clear are never active together.
+     - ``benches/zcd.sp`` (a set latch cleared in the next PMOS interval), the zcd_current
+       row at every corner and zcd_current_mismatch with 20 samples, and the pfm_efficiency
+       row.
+   * - R13
+     - ff_hot, 4.2 V. A fixed selection window stops stepping down at the first code whose
+       drop exceeds it, up to a factor of 2 from the least-loss number of units.
+     - Serious
+     - Per-code levels at the loss crossovers, selected by the enable lines, with a
+       reference current that grows with Vin.
+     - Not covered yet. The current sense and the controller are the next part and stand
+       in ``signoff/pending``.
+   * - R14
+     - Auto mode from reset at 10 mA in one run takes about 540 periods before the stored
+       energy settles, 40 to 65 minutes a corner extracted, and the new benches brought the
+       whole run to 245 to 320 CPU-minutes.
+     - Serious
+     - Efficiency in PFM comes from one-pulse-state runs (each pulse starts from zero
+       current with sw at Vout), the circuit fault aims at the one-pulse zcd_pulse bench,
+       and auto mode is measured from the settled code only. Each new bench is timed on its
+       first run.
+     - The bench times in ``README.md``, from the first whole run with the new benches.
+
+Minor findings of the modes
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - The comparator stayed on through the PFM gap, about 5 points at 0.1 mA.
+     - It draws current only from the fall of phase_nb until lsoff sets, and not at all
+       with dcm_v low.
+     - The armed and idle currents of ``benches/zcd.sp`` and the rows of
+       ``signoff/vasseg_zcd.toml``, and the 0.1 mA point of the pfm bench.
+   * - After the zero crossing sw rings at about 17 MHz with a Q near 3000, so the next
+       pulse's turn-on loss and the time step depend on the ring's phase.
+     - An anti-ring transmission gate from sw to the new vout pin, on while lsoff is set.
+     - ``benches/zcd.sp`` (sw within 0.1 V of vout 0.3 us after lsoff sets), and the pfm
+       bench, whose pulses start from the same state.
+   * - A dcm row that compares two separately trimmed runs can't resolve 0.1 point.
+     - The dcm_false_trips row counts lsoff sets in 20 periods at 100 mA, code 111.
+     - ``benches/buck_dcm.sp`` and its row at every corner.
+   * - Lowering dcm in a PFM gap cleared the latch and turned the NMOS on into the gap.
+     - dcm_v low only blocks new sets, so a set latch stays set until the next PMOS
+       interval.
+     - ``benches/zcd.sp``, which lowers dcm_v between two NMOS intervals.
+   * - The example circuit faults moved no row.
+     - The fault swaps the comparator's two sense inputs at its instance.
+     - The ``[[fault]]`` entry ``tests/faults/zcd_inputs_swapped.patch`` on
+       ``spec:zcd_current``.
+   * - The logic's standard cells use 1.8 V core devices.
+     - The exception is stated with its reason. Every signal between vddl and avin crosses
+       a 5 V shifter or inverter.
+     - Not covered yet. The logic is the next part.
+   * - In Icarus an input that starts at 1 makes no reset edge, so a steady-state bench
+       would leave the code unknown.
+     - The register follows the pins while auto is low, and the auto benches raise auto
+       after the first pwm edge and print the code.
+     - Not covered yet. The logic and its benches are the next part.
+
 Found sound
 -----------
 

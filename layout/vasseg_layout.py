@@ -4,10 +4,12 @@ import sys
 
 import deadtime_generator
 import level_shifter
+import supervisor
 import unit
+import zero_cross
 from drawing import write
 
-BLOCKS = (unit, level_shifter, deadtime_generator)
+BLOCKS = (unit, level_shifter, deadtime_generator, supervisor, zero_cross)
 
 
 def main():

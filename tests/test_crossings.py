@@ -87,3 +87,56 @@ def test_no_result_fails():
 def test_budget_flags_a_long_delay():
     assert crossings.shifter_budget({"delay_rise_ns": 0.4, "delay_fall_ns": 3.2, "idle_ua": 0.0}, HOT)
     assert not crossings.shifter_budget({"delay_rise_ns": 0.4, "delay_fall_ns": 2.9, "idle_ua": 0.0}, HOT)
+
+
+SUPERVISOR = {"en_peak_v": 0.3, "ok_vddl_v": 1.1, "ok_margin_v": 0.08, "en_dropout_v": 0.01,
+              "lsoff_delay_ns": 1.2, "idle_ua": 1.4}
+
+
+def test_supervisor_budget_met():
+    assert crossings.supervisor_budget(SUPERVISOR, HOT) == []
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("ok_margin_v", -0.02, "before the shifters work"),
+    ("lsoff_delay_ns", 3.1, "lsoff delay"),
+])
+def test_supervisor_budget_flags(name, value, words):
+    misses = crossings.supervisor_budget(dict(SUPERVISOR, **{name: value}), HOT)
+    assert len(misses) == 1 and words in misses[0]
+
+
+def test_supervisor_without_margin_fails():
+    output = "".join(f"{name} = {value}\n" for name, value in SUPERVISOR.items() if name != "ok_margin_v")
+    with pytest.raises(CrossingError, match="missing ok_margin_v$"):
+        parse_figures(output, crossings.FIGURES["sup"], "sup")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_smallest_supervisor_margin_in_both_orders(order):
+    slim = ("sup", "ss_cold_2v7"), dict(SUPERVISOR, ok_margin_v=0.08, ok_vddl_v=1.11)
+    wide = ("sup", "fs_cold_4v2"), dict(SUPERVISOR, ok_margin_v=0.16, ok_vddl_v=1.33)
+    reference = ("sup", "tt"), dict(SUPERVISOR, ok_margin_v=0.01)
+    results = dict(([slim, wide] if order == 0 else [wide, slim]) + [reference])
+    assert worst_crossing(results, "sup_margin") == ("ss_cold_2v7", 0.08)
+    assert worst_crossing(results, "sup") == ("fs_cold_4v2", 1.33)
+
+
+def test_comparator_budget_judges_both_signs_of_the_turn_off_current():
+    settled = {"trip_mv": -23.6, "delay_ns": 5.0, "armed_ua": 4.4, "idle_ua": 0.05}
+    assert not crossings.comparator_budget({**settled, "i_off_ma": -4.9}, HOT)
+    assert not crossings.comparator_budget({**settled, "i_off_ma": 4.9}, HOT)
+    assert crossings.comparator_budget({**settled, "i_off_ma": -5.2}, HOT)
+    assert crossings.comparator_budget({**settled, "i_off_ma": 5.2}, HOT)
+    assert crossings.comparator_budget({**settled, "i_off_ma": 0.0, "armed_ua": 6.3}, HOT)
+    assert crossings.comparator_budget({**settled, "i_off_ma": 0.0, "idle_ua": 0.2}, HOT)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_turn_off_current_in_both_orders(order):
+    late = ("zcd", "ss_cold_2v7"), {"i_off_ma": -6.1, "armed_ua": 3.9}
+    early = ("zcd", "sf_hot_4v2"), {"i_off_ma": 2.4, "armed_ua": 6.3}
+    reference = ("zcd", "tt"), {"i_off_ma": 9.0, "armed_ua": 9.0}
+    results = dict(([late, early] if order == 0 else [early, late]) + [reference])
+    assert worst_crossing(results, "zcd") == ("ss_cold_2v7", 6.1)
+    assert worst_crossing(results, "zcd_current") == ("sf_hot_4v2", 6.3)

@@ -73,7 +73,7 @@ def test_statuses_and_sources(written):
     _, text = written
     leakage = table_rows(text, "Leakage into the switch node at Vin/2, every segment off, 125 C (stretch)")[0]
     assert leakage[7] == "missed (stretch)"
-    assert leakage[8] == "extracted core, schematic supervisor"
+    assert leakage[8] == "extracted core"
     model = table_rows(text, "Model against transistors: efficiency at 100 mA, code 111")[0]
     assert model[2:5] == ["-", "-", "-"]
     assert model[7] == "not measured"

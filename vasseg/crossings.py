@@ -45,17 +45,20 @@ CROSSINGS = [
 # Figures that each bench must print. Others that it prints are kept too.
 FIGURES = {
     "ls": ["delay_rise_ns", "delay_fall_ns", "idle_ua"],
-    "sup": ["en_peak_v", "ok_vddl_v", "en_dropout_v", "idle_ua"],
+    "sup": ["en_peak_v", "ok_vddl_v", "ok_margin_v", "en_dropout_v", "lsoff_delay_ns", "idle_ua"],
     "dtg": ["gap_rise_ns", "gap_fall_ns", "idle_ua"],
     "unit": ["skew_ns"],
+    "zcd": ["trip_mv", "delay_ns", "i_off_ma", "armed_ua", "idle_ua"],
 }
 
 # Figures shown in the tables, where a bench prints them
 COLUMNS = {
     "ls": ["delay_rise_ns", "delay_fall_ns", "idle_ua"],
-    "sup": ["en_peak_v", "ok_vddl_v", "ok_delay_us", "en_dropout_v", "idle_ua"],
+    "sup": ["en_peak_v", "ok_vddl_v", "shifter_vddl_v", "ok_margin_v", "ok_delay_us", "en_dropout_v",
+            "lsoff_delay_ns", "idle_ua"],
     "dtg": ["gap_rise_ns", "gap_fall_ns", "delay_ns", "idle_ua"],
     "unit": ["tp_on_p_ns", "tp_off_p_ns", "tp_on_n_ns", "tp_off_n_ns", "skew_ns", "qg_pc"],
+    "zcd": ["trip_mv", "delay_ns", "i_off_ma", "armed_ua", "idle_ua"],
 }
 
 # Kit sections whose passive parameters stand for each level
@@ -237,6 +240,10 @@ def supervisor_budget(figures, crossing):
         misses.append(f"current {figures['idle_ua']:.3g} uA over 5 uA")
     if not 0 < figures["ok_vddl_v"] < 1.62:
         misses.append(f"ok asserts at vddl {figures['ok_vddl_v']:.3g} V")
+    if figures["ok_margin_v"] <= 0:
+        misses.append(f"ok asserts {-figures['ok_margin_v']:.3g} V before the shifters work")
+    if figures["lsoff_delay_ns"] > 3:
+        misses.append(f"lsoff delay {figures['lsoff_delay_ns']:.3g} ns over 3 ns")
     for name in ("en_peak_v", "en_dropout_v"):
         if figures[name] > 0.5:
             misses.append(f"{name} {figures[name]:.3g} V over 0.5 V")
@@ -249,7 +256,21 @@ def unit_budget(figures, crossing):
     return []
 
 
-BUDGETS = {"ls": shifter_budget, "sup": supervisor_budget, "dtg": generator_budget, "unit": unit_budget}
+def comparator_budget(figures, crossing):
+    misses = []
+    if abs(figures["i_off_ma"]) > 5:
+        misses.append(f"turn-off current {figures['i_off_ma']:.3g} mA outside 5 mA")
+    if figures["delay_ns"] > 6:
+        misses.append(f"delay {figures['delay_ns']:.3g} ns over 6 ns")
+    if figures["armed_ua"] > 5:
+        misses.append(f"armed current {figures['armed_ua']:.3g} uA over 5 uA")
+    if figures["idle_ua"] > 0.1:
+        misses.append(f"idle current {figures['idle_ua']:.3g} uA over 0.1 uA")
+    return misses
+
+
+BUDGETS = {"ls": shifter_budget, "sup": supervisor_budget, "dtg": generator_budget, "unit": unit_budget,
+           "zcd": comparator_budget}
 
 # Each block's own row: the figure that it is judged on, and which end is worst
 ROWS = {
@@ -258,7 +279,10 @@ ROWS = {
     "dtg_long": ("gap_ns", lambda f: max(f["gap_rise_ns"], f["gap_fall_ns"]), max),
     "unit": ("skew_ns", lambda f: f["skew_ns"], max),
     "sup": ("ok_vddl_v", lambda f: f["ok_vddl_v"], max),
+    "sup_margin": ("ok_margin_v", lambda f: f["ok_margin_v"], min),
     "sup_current": ("idle_ua", lambda f: f["idle_ua"], max),
+    "zcd": ("i_off_ma", lambda f: abs(f["i_off_ma"]), max),
+    "zcd_current": ("armed_ua", lambda f: f["armed_ua"], max),
 }
 
 
@@ -281,15 +305,20 @@ BLOCK_TITLES = {
     "sup": "Supervisor (vasseg_sup)",
     "dtg": "Dead-time generator (vasseg_dtg)",
     "unit": "Unit segment (vasseg_unit)",
+    "zcd": "Zero-cross comparator (vasseg_zcd)",
 }
 
 BLOCK_NOTES = {
     "ls": "Budget: delay at most 3 ns, and no static current (read as below 1 uA).",
-    "sup": ("Budget: current at most 5 uA, ok asserted after vddl is present and below the valid "
-            "1.62 V, and every enable below 0.5 V with vddl absent or lost."),
+    "sup": ("Budget: current at most 5 uA, ok asserted after the shifters work and below the valid "
+            "1.62 V, every enable below 0.5 V with vddl absent or lost, and lsoff reaching the "
+            "group-4 enb line within 3 ns."),
     "dtg": ("Budget: gaps about 2.2 ns at 2.7 V and at most 4.0 ns at 4.2 V, judged here as 1.0 to "
             "4.0 ns at every crossing, and idle current at most 60 uA."),
     "unit": "Budget: driver skew at the 0.5 V crossings within 0.3 ns.",
+    "zcd": ("Budget: current at the NMOS turn-off within 5 mA of zero in a 40 mA pulse at code 001, "
+            "comparator delay at most 6 ns, at most 5 uA while armed and no current while off "
+            "(read as below 0.1 uA)."),
 }
 
 
@@ -355,7 +384,11 @@ def report(results, failures, command):
     rows = []
     for row, label in (("ls", "shifter delay (ns)"), ("dtg", "shortest generator gap (ns)"),
                        ("dtg_long", "longest generator gap (ns)"), ("unit", "driver skew (ns)"),
-                       ("sup", "vddl at which ok asserts (V)"), ("sup_current", "supervisor current (uA)")):
+                       ("sup", "vddl at which ok asserts (V)"),
+                       ("sup_margin", "ok's margin over the shifters (V)"),
+                       ("sup_current", "supervisor current (uA)"),
+                       ("zcd", "largest turn-off current (mA)"),
+                       ("zcd_current", "comparator current while armed (uA)")):
         try:
             name, value = worst_crossing(results, row)
             rows.append([label, name, number(value)])

@@ -34,7 +34,7 @@ CODES = tuple(format(number, "03b") for number in range(1, 8))
 LOADS_MA = (1, 2, 5, 10, 20, 50, 100)
 GATE_CODES = ("000", "001", "010", "100", "111")
 RESISTANCE_CODES = ("001", "010", "100", "111")
-DRAWN_BLOCKS = ("vasseg_unit", "vasseg_ls", "vasseg_dtg")
+DRAWN_BLOCKS = ("vasseg_unit", "vasseg_ls", "vasseg_dtg", "vasseg_sup", "vasseg_zcd")
 
 # The sections below read these rows, so a run must hold them. It may lack any other row, such as one
 # whose bench is not built yet.
@@ -46,20 +46,23 @@ BLOCK_WORDS = {
     "vasseg_ls": "level shifters",
     "vasseg_dtg": "dead-time generator",
     "vasseg_sup": "supervisor",
+    "vasseg_zcd": "zero-cross comparator",
     "vasseg_unit": "units",
 }
 
 PINS = {
     "pvin": ("power", "Source of the PMOS switches, Vin"),
-    "avin": ("power", "Supply of the drivers, shifters, generator and supervisor, Vin"),
+    "avin": ("power", "Supply of the drivers, shifters, generator, supervisor and comparator, Vin"),
     "vddl": ("power", "Logic supply of pwm and the code"),
     "vss": ("ground", "Sources of the NMOS switches and ground of every block"),
     "pwm": ("input, vddl", "High turns the PMOS side on, so sw rises"),
     "en0": ("input, vddl", "Code bit 0, enables group 1 (unit 1)"),
     "en1": ("input, vddl", "Code bit 1, enables group 2 (units 2 and 3)"),
     "en2": ("input, vddl", "Code bit 2, enables group 4 (units 4 to 7)"),
+    "dcm": ("input, vddl", "High enables diode emulation, low gives forced PWM"),
     "ibias": ("bias input", "Bias current into the generator's bias diode, sensed by the supervisor"),
     "sw": ("output", "Switch node, to the inductor"),
+    "vout": ("analog input", "Output capacitor's node, for the anti-ring switch"),
 }
 
 SWEEP_COLUMNS = ("corner", "code", "iload_ma", "efficiency_pct")
@@ -127,7 +130,7 @@ def core_label(config):
     if not drawn:
         return "schematic"
     if not schematic:
-        return "extracted"
+        return "extracted core"
     unknown = [cell for cell in schematic if cell not in BLOCK_WORDS]
     if unknown:
         raise DatasheetError(f"no description of block {', '.join(unknown)}")
@@ -848,8 +851,8 @@ def write_datasheet(context):
         out.append(f"- DRC of {', '.join(cells)}: {note} ({run}).")
     out.append(f"- The efficiency sweep runs the model at {', '.join(SWEEP_CORNERS)} only, and the transistor "
                f"spot checks cover only the points of the table above.")
-    out.append("- Each figure of the stage runs with the supervisor and the wiring between blocks as "
-               "schematics, and every extraction holds capacitance only.")
+    out.append(f"- Each figure of the stage runs on the {context['core_label']}, with the wiring "
+               "between blocks as estimated loads, and every extraction holds capacitance only.")
     out.append("")
     return "\n".join(out)
 

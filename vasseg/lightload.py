@@ -12,7 +12,7 @@ from vasseg.records import MeasurementError, run_folder
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CODES = ("111", "001", "010", "011")
 PERIOD = 250e-9
-LEAF_CELLS = ("vasseg_ls", "vasseg_dtg", "vasseg_sup", "vasseg_drv_p", "vasseg_drv_n", "vasseg_unit")
+LEAF_CELLS = ("vasseg_ls", "vasseg_dtg", "vasseg_sup", "vasseg_zcd", "vasseg_drv_p", "vasseg_drv_n", "vasseg_unit")
 
 
 def light_load_gain(efficiencies):

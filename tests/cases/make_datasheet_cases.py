@@ -160,7 +160,8 @@ def report(name, verdict, area=None):
         r["figures"][f"{name}.area_um2"] = area
         r["checks"] = {"drc": {"status": "pass", "notes": ["antenna rules are not run"]}, "lvs": {"status": "pass"}}
     return r
-for name, verdict, area in (("vasseg", "OPEN", None), ("vasseg_unit", "PASS", 8529.0), ("vasseg_ls", "PASS", 286.6), ("vasseg_dtg", "PASS", 1949.0)):
+for name, verdict, area in (("vasseg", "OPEN", None), ("vasseg_unit", "PASS", 8529.0), ("vasseg_ls", "PASS", 286.6), ("vasseg_dtg", "PASS", 1949.0),
+                             ("vasseg_sup", "PASS", 420.0), ("vasseg_zcd", "PASS", 610.0)):
     os.makedirs(f"{folder}/{name}", exist_ok=True)
     with open(f"{folder}/{name}/report.json", "w") as f:
         json.dump(report(name, verdict, area), f, indent=1)

@@ -8,13 +8,16 @@ device is a 5 V `g5v0d10v5` transistor. The main figure is the efficiency at 100
 out.
 
 ```
- pwm ────→ vasseg_ls ── pwm_v ──→ vasseg_dtg ──── phase_p, phase_nb ─────────┐
- en0..en2 → 3 x vasseg_ls ── en_ls ──→ vasseg_sup ── en[k], enb[k] ──┐        │
- vddl ──────────────────────────────→ (vddl and bias present)        │        │
- ibias (10 uA) ──→ bias diode in vasseg_dtg, sensed by vasseg_sup    ▼        ▼
+ pwm ─────→ vasseg_ls ── pwm_v ──→ vasseg_dtg ──── phase_p, phase_nb ─────────────┐
+ en0..en2 ─→ 3 x vasseg_ls ── en_ls ──→ vasseg_sup ── en[k], enb[k] ──────┐        │
+ vddl ───────────────────────────────→ (vddl and bias present)            │        │
+ ibias (10 uA) ──→ bias diode in vasseg_dtg, sensed by vasseg_sup         │        │
+ dcm ─────→ vasseg_ls ── dcm_v ──→ vasseg_zcd ── lsoff ──→ vasseg_sup     │        │
+                 dn and vss (Kelvin) ──┘  └── anti-ring switch, sw to vout  │        │
+                                                                          ▼        ▼
                                    7 x vasseg_unit   NAND(phase_p, en) → inv → inv → PMOS gate
                                    (1 + 2 + 4)       NOR(phase_nb, enb) → inv → inv → NMOS gate
-                                   dp ── 50 mohm ──┬── sw ── 4.7 uH, 10 uF, load (bench)
+                                   dp ── 50 mohm ──┬── sw ── 4.7 uH ── vout, 10 uF, load (bench)
                                    dn ── 50 mohm ──┘
 ```
 
@@ -69,6 +72,21 @@ gates until the supervisor's ok asserts). The stage holds no clocked logic eithe
 is a static input that a later controller will set, so there is no logic bench, no logic flow
 and no logic fault.
 
+## Pins
+
+| Pin | Kind | Range | Use |
+|---|---|---|---|
+| `pvin` | supply | 2.7 to 4.2 V | sources and wells of the PMOS arrays |
+| `avin` | supply | equal to pvin | shifters' outputs, generator, supervisor, comparator and drivers, on a pin of its own so that its current can be measured |
+| `vddl` | supply | 1.62 to 1.98 V | input side of the level shifters |
+| `vss` | ground | 0 V | every NMOS source and the substrate |
+| `pwm` | input, vddl logic | 4 MHz, or single pulses in PFM | high turns the PMOS side on |
+| `en0`, `en1`, `en2` | input, vddl logic | static | bit k enables 2^k unit segments |
+| `dcm` | input, vddl logic | static | high enables diode emulation, low gives forced PWM |
+| `ibias` | input | 10 uA into the pin | reference of the generator's delays, the comparator and its blanking |
+| `sw` | output | -0.8 V to Vin + 0.8 V | switch node, after the two 50 mohm routing straps |
+| `vout` | input, analog | 1.8 V | the output capacitor's node, for the anti-ring switch only |
+
 ## Getting started
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
@@ -109,16 +127,20 @@ steps the code while switching, and `make layout-plot` renders `doc/vasseg_unit_
 
 | Cell | What it does |
 |---|---|
-| `vasseg_ls` | cross-coupled level shifter from vddl to avin, sized for slow NMOS at 1.62 V against fast PMOS at 4.2 V and -40 C (four copies) |
+| `vasseg_ls` | cross-coupled level shifter from vddl to avin, sized for slow NMOS at 1.62 V against fast PMOS at 4.2 V and -40 C (five copies: pwm, en0..en2 and dcm) |
 | `vasseg_dtg` | break-before-make generator whose two current-starved delays are biased from ibias, giving phase_p and phase_nb |
-| `vasseg_sup` | holds every enable at 0 until vddl and the bias are both present |
+| `vasseg_sup` | holds every enable at 0 until vddl and the bias are both present, and every NMOS gate off while lsoff is set; one gating cell placed three times |
+| `vasseg_zcd` | zero-cross comparator on dn against the NMOS array's vss, armed after a blanking in the NMOS interval with dcm high, an SR latch giving lsoff, and the anti-ring switch from sw to vout |
 | `vasseg_drv_p`, `vasseg_drv_n` | NAND2 or NOR2 of the phase and the enable, then two tapered inverters, turn-off stronger than turn-on |
-| `vasseg_unit` | one driver of each kind, a 2.4 mm PMOS and a 1.2 mm NMOS (12 um fingers, L 0.5 um), drawn with a guard ring round each array and an n-well collector ring on avin round the NMOS array |
-| `vasseg_stage` | four shifters, the generator, the supervisor, seven units written out one by one, two 50 mohm metal-5 straps and estimated wire loads between blocks |
+| `vasseg_unit` | one driver of each kind, a 2.4 mm PMOS at L 0.5 um and a 1.2 mm NMOS at L 0.65 um (12 um fingers), drawn with a guard ring round each array and an n-well collector ring on avin round the NMOS array |
+| `vasseg_stage` | five shifters, the generator, the supervisor, the comparator, seven units written out one by one, two 50 mohm metal-5 straps and estimated wire loads between blocks |
 
-The shifter, the generator and the unit are drawn by `layout/vasseg_layout.py`. The stage places
-one extracted unit netlist seven times, so the 1:2:4 ratio comes from placement alone. The
-supervisor and the stage stay schematics.
+Every leaf block is drawn by `layout/vasseg_layout.py`, which calls one module a block
+(`layout/unit.py`, `level_shifter.py`, `deadtime_generator.py`, `supervisor.py` and
+`zero_cross.py`) on the layer table and drawing helpers of `layout/drawing.py`. The stage places
+one extracted unit netlist seven times, so the 1:2:4 ratio comes from placement alone. Only
+the stage itself stays a schematic: its wiring between the blocks is written as estimated
+loads.
 
 ![vasseg_unit layout](doc/vasseg_unit_layout.png)
 

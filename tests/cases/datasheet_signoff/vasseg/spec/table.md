@@ -17,3 +17,7 @@
 | Largest power-gate drive from power-up until vddl is valid, pwm low, code 111 | at most 0.5 | 0.39 | V | ss_cold | 0.21 | 0.39 | met on the schematic |
 | Largest power-gate drive from power-up until vddl is valid, under mismatch | at most 0.5 | 0.389 | V | ss_cold sample 7 | 0.342 | 0.389 | met on the schematic |
 | Largest miss of a group's on-resistance or gate charge from the seven-identical-unit fit of the model | at most 5 |  | % |  |  |  | not measured |
+| PFM efficiency at 1 mA, code 001, 40 mA pulses with diode emulation | at least 85 |  | % |  |  |  | not measured |
+| Inductor current as the NMOS gates fall through 0.5 V, third PFM pulse at code 001 | at least -5, at most 5 |  | mA |  |  |  | not measured |
+| Inductor current as the NMOS gates fall through 0.5 V, third PFM pulse at code 001, under mismatch | at least -5, at most 5 |  | mA |  |  |  | not measured |
+| Sets of the zero-cross latch in 20 periods at 100 mA, code 111, dcm high | at most 0 |  | sets |  |  |  | not measured |
