@@ -585,8 +585,14 @@ needs the redrawn layout.
 
 The second attempt is the one to keep: ``xpower_n`` in ``vasseg_unit`` at l = 0.65 with its
 width, fingers and junctions unchanged, since the stripes between the gates do not change
-with the channel length. Because the stage rows run on the extracted unit, the change waits
-for the NMOS array to be redrawn with 0.65 um gates.
+with the channel length. It was kept. ``layout/unit.py`` now takes each power array's finger
+pitch from its gate length, and the NMOS array, 7.5 um wider, grows to the left over the N
+driver's end, so the unit's area stays 8,529 um^2. DRC is clean, LVS matches and the skew row
+passes at its four corners (0.072 to 0.123 ns). On the redrawn and extracted unit the leakage
+bench gives 0.748 uA at ff_hot and 0.211 uA at ss_hot, and the ron bench 1.353 ohm at ss_hot
+(Rp 0.732 ohm, Rn 0.621 ohm). The figures of every other row on the redrawn unit come from the
+whole CI run named in ``README.md``. Wp/Wn = 2 was not optimised again for the longer NMOS
+gates.
 
 Zero-cross comparator
 ---------------------

@@ -23,10 +23,10 @@ out.
 
 ## Results
 
-The stage rows run on the drawn level shifters, dead-time generator and unit segments, each
-extracted with capacitance only. The supervisor and the stage's wiring between blocks stay
-schematics, so signoff's own table still calls these rows "met on the schematic". The unit is
-Magic's netlist with its fingers merged by `vasseg/merge.py`. Figures come from ngspice in the
+The stage rows run on the drawn level shifters, dead-time generator, supervisor, zero-cross
+comparator and unit segments, each extracted with capacitance only. Only the stage's wiring
+between blocks stays a schematic, as estimated loads. The unit is Magic's netlist with its
+fingers merged by `vasseg/merge.py`. Figures come from ngspice in the
 run named beside them.
 
 | Figure | Limit | Value | Corner | From | Run |
@@ -65,12 +65,13 @@ The rows that are not met yet, and every part of the specification that is not b
 listed in `signoff/pending`, which CI prints at the end of each run. How each figure moved from
 the schematic to the extracted core, and why, is in `doc/design_notes.rst`.
 
-Vasseg holds no feedback amplifier and no self-biased block. Its only bias, ibias, comes from
+Vasseg holds no feedback amplifier and no self-biased block. The zero-cross comparator is an
+open-loop comparator biased from ibias only while it is armed. The only bias, ibias, comes from
 outside, so the powerup bench is the stage's start-up case: supplies ramp with vddl absent,
 and every power gate must stay within 0.5 V of its off rail until vddl is valid (the NMOS
-gates until the supervisor's ok asserts). The stage holds no clocked logic either. The code
-is a static input that a later controller will set, so there is no logic bench, no logic flow
-and no logic fault.
+gates until the supervisor's ok asserts). The stage holds no clocked logic yet. The code is a
+static input, and the controller that will set it is the next part (listed in
+`signoff/pending`), so there is no logic bench, no logic flow and no logic fault yet.
 
 ## Pins
 
@@ -168,8 +169,12 @@ as four single-thread ngspice processes side by side.
 | model_parameters | the model's parameters, and unit_fit_pct for the own row model_units | thirteen block runs, listed under Model below |
 | model | error_pts, with both efficiencies and every parameter | the model_parameters runs and the buck at 100 mA, code 111, side by side, then the model |
 | buck_point | efficiency_pct | one buck run at `--at code=N --at iload=A`, for the spot checks of `make model-sweep`; no row uses it, so sign-off does not run it |
+| zcd_pulse | i_off_ma, the inductor current as the NMOS gates fall through 0.5 V | three PFM pulses of 40 mA peak at code 001, dcm high, the third measured |
+| pfm | efficiency_pct, vout_error_pct | 1 mA at code 001 at every corner, and at tt also 0.1, 2, 5 and 10 mA and 1 mA at code 111, each a single-thread process with its period trimmed for 1.8 V |
+| buck_dcm | lsoff_sets | trimmed in forced PWM, then 20 periods at 100 mA, code 111, dcm high |
 
-The powerup bench takes the PMOS gates' drive (pvin less the gate) over the whole window until
+The powerup bench runs with dcm high, because the zero-cross latch comes up in either state.
+It takes the PMOS gates' drive (pvin less the gate) over the whole window until
 vddl is valid, and the NMOS gates' drive until the supervisor's ok asserts. From then on pwm
 low rightly turns the NMOS side on, before vddl has reached its valid level.
 
