@@ -18,7 +18,7 @@ buck: extract
 
 # Block benches at tt, run by hand while designing
 blocks:
-	for bench in ls sup dtg unit; do ngspice -b benches/$$bench.sp | grep ' = ' || exit 1; done
+	for bench in ls sup dtg zcd unit; do ngspice -b benches/$$bench.sp | grep ' = ' || exit 1; done
 
 signoff: all
 	signoff run $(CONFIG)

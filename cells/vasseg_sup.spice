@@ -55,8 +55,9 @@ Xsense_vddl sense vddl sense_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1.5 n
 * W/L of 4, so ok asserts from ibias of 0.69 to 1.03 V over the corners
 Xsense_bias sense_tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * MOS capacitor to avin. It makes sense follow avin during the avin ramp, while
-* every device is still below threshold and the load can't hold it up.
-Xsense_hold avin sense avin avin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* every device is still below threshold and the load can't hold it up. The drawn cell's wiring
+* on sense and ok needs 48 um2 here, where 12 um2 let the PMOS gates see 0.54 V at ss_cold.
+Xsense_hold avin sense avin avin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=3 nf=4 ad=2.24 as=3.44 pd=17.12 ps=25.72
 
 * ok inverter
 * drives nine gate inputs

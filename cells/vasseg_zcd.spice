@@ -36,17 +36,26 @@ Xblanked_b_p blanked_b blanked avin avin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 
 * plain diode, which drifts up toward avin while off and comes down in a few ns.
 Xbias_mirror bias_p ibias bias_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=3 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 0.45 of the bias diode, 4.5 uA
 Xbias_switch bias_tail enable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
-Xbias_diode bias_p bias_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the loads
+Xbias_diode bias_p bias_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the loads
 
 * common-gate pair
 * sense drives the source of the diode-connected side, so that common_gate follows dn, and
 * the reference side compares its current with the same load. Each device takes the source,
 * so dn can sit at -0.8 V or at 5 V without more than 5 V across any oxide.
-Xload_sense common_gate bias_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.5 uA, small gate so bias_p settles in the blanking
-Xload_ref out1 bias_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as load_sense
+* The loads, their diode and threshold are 4 um long. At 2 um the loads' mismatch set most of
+* the offset, and their channel-length modulation moved the trip level with Vin.
+Xload_sense common_gate bias_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4.5 uA, 16 um2 for the match of the two sides
+Xload_ref out1 bias_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as load_sense
 * common_gate starts at avin, so the sense side discharges it in about a nanosecond. Starting
 * low, it would need 40 ns from the load.
-Xcommon_gate_preset common_gate enable avin avin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only
+* The preset takes its supply through preset_dcm, which dcm_v low opens. Otherwise, in forced
+* PWM, the preset holds input_sense on and trip conducts once dn goes below vss in the dead
+* time (gate at 0 V), about 24 uA from avin into dn. A common_gate left floating only errs
+* toward a late trip.
+Xdcm_b_n dcm_b dcm_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one gate
+Xdcm_b_p dcm_b dcm_v avin avin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x the NMOS
+Xpreset_dcm preset_source dcm_b avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x the preset, so the preset still sets the rate
+Xcommon_gate_preset common_gate enable preset_source avin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only
 Xcascode_sense common_gate ibias drain_sense vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate on ibias, about 0.3 V across the input
 Xcascode_ref out1 ibias drain_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as cascode_sense
 Xinput_sense_a drain_sense common_gate source_sense vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1.5 nf=2 ad=2.1 as=4.35 pd=15.56 ps=31.16 $ 45 um2 a side, 1.2 mV offset
@@ -54,8 +63,10 @@ Xinput_ref_a drain_ref common_gate source_ref vss sky130_fd_pr__nfet_g5v0d10v5 w
 Xinput_ref_b drain_ref common_gate source_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1.5 nf=2 ad=2.1 as=4.35 pd=15.56 ps=31.16 $ same as input_ref_a
 Xinput_sense_b drain_sense common_gate source_sense vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1.5 nf=2 ad=2.1 as=4.35 pd=15.56 ps=31.16 $ same as input_sense_a
 * trip and hold are 5 V NMOS in triode with their gates near avin, like the power array, so
-* the resistive part of the trip level follows Rn. Both cut the pair while off.
-Xtrip source_sense enable sense vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 900 ohm at tt, 4 mV of the trip level
+* the resistive part of the trip level follows Rn. Both cut the pair while off. trip sets
+* how far the level sits below zero, so that the extracted loop, latest at ss_hot, turns the
+* NMOS off near zero current with room for mismatch on both sides.
+Xtrip source_sense enable sense vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.75 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2.7 kohm, most of the -16 mV trip level at tt
 Xhold source_ref enable sense_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 200 ohm
 
 * current comparison
@@ -68,7 +79,7 @@ Xexcess_switch excess_source enable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0
 * side would otherwise pull out1 to vss, from where load_ref needs 10 ns or more to lift it.
 Xout1_preset avin blanked_b out1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ out1 near avin - Vt, not tripped
 Xexcess_mirror out2 out1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=4 ad=0.56 as=0.86 pd=5.12 ps=7.72 $ 4 units
-Xthreshold out2 bias_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.6 of the loads, against 4x the excess
+Xthreshold out2 bias_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 0.6 of the loads, against 4x the excess
 Xout2_reset out2 enable_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ out2 low while off
 Xout2_blank out2 blanked_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ out2 low until the blanking ends
 

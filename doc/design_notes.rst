@@ -469,6 +469,24 @@ Model trim did not settle at light load
    ``test_trim_settles_where_the_dead_time_swings_sw`` runs that point on the extracted tt
    parameters and failed on the earlier trim.
 
+Power-up drive with the drawn supervisor
+   The first whole run with the supervisor drawn and extracted (CI of e8abe42) gave 0.543 V of
+   PMOS gate drive at ss_cold in the powerup row, against 0.388 V with the supervisor as a
+   schematic and everything else extracted (``signoff sim`` of powerup at ss_cold on a copy of
+   the configuration without the supervisor's layout). While avin ramps, every device is
+   below threshold and the supervisor's sense node is held up only by its 12 um2 MOS capacitor
+   to avin. The drawn cell adds a few fF of wiring on sense and ok, so sense followed avin at
+   about 0.77 of its value instead of 0.88, ok resolved about 0.4 us later, and the enables
+   stayed near 0.2 V until avin was 1.2 V. The hold capacitor is now 48 um2 in four fingers.
+   On scratch copies of the extracted netlist, 24 um2 gave 0.428 V and 48 um2 0.392 V. Drawn
+   and extracted, powerup gives 0.397 V at ss_cold and 0.413 V worst over 20 mismatch samples
+   at each cold corner (``signoff sim signoff/vasseg.toml powerup``, outside CI).
+
+Power-up run past its time-out
+   In the same run, one of the 40 mismatch samples of powerup at ff_cold had not finished after
+   the bench's one minute, while every core was busy, and the row failed on it. Single runs
+   took 16 to 29 s each with three side by side (``build/pu_mm``), and the bench now has three
+   minutes.
 
 Supervisor gating for diode emulation
 -------------------------------------
@@ -608,9 +626,9 @@ needs phase_p high, and dcm_v low blocks only new sets.
 Every current comes from ibias through NMOS mirrors whose sources are switched by the armed
 enable, so the comparator draws nothing outside the window and its bias starts as soon as the
 window opens. No node is sampled or held. The PMOS bias ``bias_p`` is a plain diode with
-small loads, which drifts up toward avin while off and comes down within the blanking.
-common_gate is pulled to avin while off, because the sense side then discharges it in about a
-nanosecond, and out1 is held near avin less a threshold through the blanking, so that the
+4/4 loads, which drifts up toward avin while off and comes down within the blanking.
+common_gate is pulled to avin while off with dcm high, because the sense side then discharges
+it in about a nanosecond, and out1 is held near avin less a threshold through the blanking, so that the
 start reads as not tripped. The blanking ramp from ibias (10.5 to 13.4 ns after phase_nb falls)
 covers the start of the bias. The trip level is set by the 15 % threshold and by the
 resistance of the switch ``trip`` in the sense path, a 5 V NMOS in triode that follows Rn over
@@ -629,8 +647,9 @@ Figures
 
 ``benches/zcd.sp`` drives three copies from the real generator: one turns a unit's NMOS off in
 three 40 mA pulses through a stand-in for the supervisor's lsoff path, one sees a slow ramp of
-sense for the trip level, and one loses dcm_v between two NMOS intervals. On the schematic
-(``ngspice -b`` in ``build/zcd2/``, the third pulse) the figures are:
+sense for the trip level, and one loses dcm_v between two NMOS intervals. The drawn cell passes
+DRC and LVS, and ``signoff run signoff/vasseg_zcd.toml`` gives on the extracted cell, as it is
+sized now (run outside CI, in ``build/signoff/vasseg_zcd``):
 
 .. list-table::
    :header-rows: 1
@@ -642,79 +661,68 @@ sense for the trip level, and one loses dcm_v between two NMOS intervals. On the
      - Armed current (uA)
      - Idle current (uA)
    * - tt
-     - -10.5
-     - 11.8
-     - +0.16
-     - 16.7
-     - 0.052
+     - -16.3
+     - 18.9
+     - +0.20
+     - 19.7
+     - 0.043
    * - ss_hot
-     - -13.0
-     - 13.7
-     - -2.32
-     - 14.9
-     - 0.045
+     - -28.0
+     - 22.1
+     - -1.64
+     - 15.2
+     - 0.101
    * - ff_hot
-     - -15.4
-     - 11.1
-     - +1.59
-     - 23.1
-     - 0.095
-
-In every run the latch set in one pulse was clear in the next PMOS interval, dcm_v low left a
-set latch alone and blocked the next set, and sw sat within 0.1 mV of Vout 0.3 us after lsoff
-set.
-
-The drawn cell passes DRC and LVS. ``signoff run signoff/vasseg_zcd.toml`` gives on the
-extracted cell:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Current at NMOS turn-off (mA)
-     - Delay (ns)
-     - Armed current (uA)
-     - Idle current (uA)
-   * - tt
-     - -1.97
-     - 16.5
-     - 21.2
-     - 0.062
-   * - ss_hot
-     - -4.47
-     - 19.3
-     - 16.2
-     - 0.098
-   * - ff_hot
-     - -0.84
-     - 15.8
-     - 33.4
-     - 0.104
+     - -20.5
+     - 21.1
+     - -0.23
+     - 25.8
+     - 0.081
    * - sf_hot
-     - -1.13
-     - 15.9
-     - 32.1
-     - 0.139
+     - -21.1
+     - 20.9
+     - +0.02
+     - 26.1
+     - 0.109
 
 The current at turn-off passes at all four corners. The delay, the armed current at ff_hot and
-sf_hot and the idle current at ff_hot and sf_hot still miss and stand in ``signoff/pending``.
-The extracted cell is 4 to 6 ns slower than the schematic, mostly from about 20 fF of wiring
-on each of out1 and out2. The layout now starts load_ref, threshold and the latch PMOS above
-their NMOS partners, which took the extracted delay from 23 to 27 ns down to 16 to 19 ns. Why
-the extracted armed current at ff_hot is 10 uA above the schematic's was not traced. The idle
-current is probably the subthreshold current of the loads on ``bias_p`` near the end of a gap.
+sf_hot and the idle current at ss_hot and sf_hot still miss and stand in ``signoff/pending``.
+The trip level sits 16 to 28 mV below zero, so that the loop's delay ends near zero current.
+The extracted cell is slower than its schematic, mostly from about 20 fF of wiring on each of
+out1 and out2. Why the extracted armed current at ff_hot is higher than the schematic's was not
+traced. The idle current is probably the subthreshold current of the loads on ``bias_p`` near
+the end of a gap.
 
-At the stage level on the schematic (``signoff sim signoff/vasseg.toml zcd_pulse --samples 0``,
-output in ``build/zcd2/pulse_*``) the current at turn-off is -2.22 mA at tt, -4.84 mA at
-ss_hot and -1.10 mA at ff_hot. These are 2 to 3 mA more negative than the block bench, because
-the supervisor and driver in the stage are slower than the bench's stand-in, and ss_hot is
-within 0.2 mA of the limit. ``buck_dcm`` at ff_hot on the schematic (``build/zcd2/dcm_ff``)
-gave no set of lsoff in 20 periods at 100 mA, with a valley of 72 mA. Mismatch was not simulated. From 100 pairs of each size in the
-kit's ``tt_mm`` section, measured for the previous cell, the input pair (45 um2 a side) gives
-about 1.2 mV one sigma. The 4 um2 PMOS loads at 4.5 uA were not measured.
+In the stage, on the extracted comparator (``signoff sim signoff/vasseg.toml zcd_pulse``,
+outside CI), the current at turn-off is +0.04 mA at tt, -1.89 mA at ss_hot, +0.58 mA at
+ss_cold, -0.34 mA at ff_hot and +0.14 mA at ff_cold. Over 20 mismatch samples it spans -2.97 to
+-1.09 mA at ss_hot (0.50 mA one sigma) and -1.73 to +2.45 mA at ss_cold (1.12 mA one sigma).
+``buck_dcm`` gave no set of lsoff in 20 periods at 100 mA at tt, ss_hot and ff_hot, with
+valleys of 75.9, 84.7 and 72.4 mA, and ``pfm`` at tt gave 91.27 % at 1 mA. The figures of the
+whole run are in the README.
 
 Earlier attempts
 ~~~~~~~~~~~~~~~~
+
+Turn-off late under mismatch at ss_hot
+   With 2/2 loads and a 900 ohm trip switch, the first whole run (CI of e8abe42) turned the
+   NMOS off at -4.5 mA at ss_hot, and 6 of the 40 mismatch samples at ss_hot and ss_cold fell
+   below -5 mA (-6.09 mA worst). The loads' mismatch gave 1.6 mA one sigma at ss_cold, and a
+   smaller trip switch alone moved the 4.2 V corners about twice as far as ss_hot. The loads,
+   the bias diode and the threshold device are now four times the area at the same ratio
+   (4/4, and 2.4/4 for the threshold), which halved the spread and made the trip level nearly
+   independent of Vin. The trip switch is now 1/0.75, which moved every corner up by about
+   1.8 mA. The price is about 3 ns more delay from the larger gates on ``bias_p``, which was
+   not measured apart.
+
+Current through the comparator with dcm low
+   In the same run the gate-charge ratio at tt read 16.6 % against its 10 % limit, and the
+   model's unit fit 6.7 % against 5 %. The code-000 baseline of the gate-charge bench was
+   5.9 pC a period too high. At code 000 the bench's load pulls sw and dn to about -0.7 V. The
+   disabled comparator held common_gate at avin through its preset, so the sense input was
+   fully on, and the trip switch, with its gate at 0 V, conducted once dn went below vss. That
+   drew about 24 uA from avin into dn. The preset now takes its supply through a PMOS that
+   dcm_v low opens, and the ratio reads 0.63 % on the schematic.
 
 Held bias
    The previous cell sampled ``bias_p`` and kept the pair's gate by charge between NMOS
@@ -760,7 +768,3 @@ Stand-in shifter at 4.2 V
    The bench first drove its avin inverter pairs from the kit buffer on vlogic. At ff_hot,
    1.98 V into a 4.2 V inverter does not turn its PMOS off, so phase_nb never fell. The
    stand-ins now take a source at vdd through 1 kohm, as in ``benches/dtg.sp``.
-
-Block benches at the crossings
-   ``python3 -m vasseg.crossings --benches zcd`` ran on the previous cell with a 2.5 uA blanking
-   ramp (output in ``build/zcd/``). It was not run on the present cell.

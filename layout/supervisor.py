@@ -61,16 +61,16 @@ def draw():
     nrow, prow = rows(cell, CORE_N_TRACKS, CORE_P_TRACKS)
 
     # Supply detector, ok and lsoff inverters
-    # The NMOS row starts 8 um left of the hold capacitor, which puts the two inverters face to
-    # face and leaves only the vss riser below the long loads.
+    # The NMOS row starts 11.6 um left of the hold capacitor's right end, which puts the two
+    # inverters face to face and leaves only the vss riser below the long loads.
     prow.segment("avin")
     prow.device("load_mid", "vss", "avin", 0.5, 16, 1)
     prow.device("sense", "vss", "load_mid", 0.5, 16, 1)
-    hold = prow.device("avin", "sense", "avin", 4, 3, 1)
+    hold = prow.device("avin", "sense", "avin", 16, 3, 4)
     prow.device("ok", "sense", "avin", 2, 0.5, 1)
     prow.device("lsoff_b", "lsoff", "avin", 2, 0.5, 1)
 
-    nrow.segment("vss", hold[0] - 8)
+    nrow.segment("vss", hold[1] - 11.6)
     nrow.device("sense_tail", "ibias", "vss", 6, 1.5, 1)
     nrow.device("sense", "vddl", "sense_tail", 0.5, 1.5, 1)
     nrow.device("ok", "sense", "vss", 2, 0.5, 1)

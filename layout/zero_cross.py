@@ -14,17 +14,17 @@ SCHEMATIC = os.path.join(ROOT, "cells", "vasseg_zcd.spice")
 # Left to right in each row: phase and enable logic, blanking, bias, the input pair drawn
 # common-centroid between two dummies, the current comparison, the latch, and the anti-ring
 # switch at the right end beside the sw and vout ports.
-NMOS = ["phase_n_n", "phase_pb_n", "enable_na", "enable_nb", "enable_nc", "enable_n",
-        "blank_down", "blank_starve", "blank_load", "blanked_n", "blanked_b_n",
+NMOS = ["phase_n_n", "phase_pb_n", "dcm_b_n", "enable_na", "enable_nb", "enable_nc",
+        "enable_n", "blank_down", "blank_starve", "blank_load", "blanked_n", "blanked_b_n",
         "bias_mirror", "bias_switch",
         "dummy", "input_sense_a", "input_ref_a", "input_ref_b", "input_sense_b", "dummy",
         "cascode_sense", "cascode_ref", "trip", "hold",
         "excess", "excess_switch", "out1_preset", "excess_mirror", "out2_reset", "out2_blank",
         "set_trip", "set_blank", "set_dcm", "set_phase", "clear", "latch_n", "latch_b_n",
         "lsoff_b_n", "lsoff_n", "ring_nor_na", "ring_nor_nb", "ring_inv_n", "ring_switch_n"]
-PMOS = ["phase_n_p", "phase_pb_p", "enable_pa", "enable_pb", "enable_pc", "enable_p",
-        "blank_up", "blanked_p", "blanked_b_p", "bias_diode",
-        "load_sense", "common_gate_preset", "load_ref", "threshold",
+PMOS = ["phase_n_p", "phase_pb_p", "dcm_b_p", "enable_pa", "enable_pb", "enable_pc",
+        "enable_p", "blank_up", "blanked_p", "blanked_b_p", "bias_diode",
+        "load_sense", "preset_dcm", "common_gate_preset", "load_ref", "threshold",
         "latch_p", "latch_b_p", "lsoff_b_p", "lsoff_p",
         "ring_nor_pa", "ring_nor_pb", "ring_inv_p", "ring_switch_p"]
 

@@ -128,7 +128,8 @@ def test_comparator_budget_judges_both_signs_of_the_turn_off_current():
     assert not crossings.comparator_budget({**settled, "i_off_ma": 4.9}, HOT)
     assert crossings.comparator_budget({**settled, "i_off_ma": -5.2}, HOT)
     assert crossings.comparator_budget({**settled, "i_off_ma": 5.2}, HOT)
-    assert crossings.comparator_budget({**settled, "i_off_ma": 0.0, "armed_ua": 6.3}, HOT)
+    assert not crossings.comparator_budget({**settled, "i_off_ma": 0.0, "armed_ua": 24.0}, HOT)
+    assert crossings.comparator_budget({**settled, "i_off_ma": 0.0, "armed_ua": 26.3}, HOT)
     assert crossings.comparator_budget({**settled, "i_off_ma": 0.0, "idle_ua": 0.2}, HOT)
 
 

@@ -262,8 +262,8 @@ def comparator_budget(figures, crossing):
         misses.append(f"turn-off current {figures['i_off_ma']:.3g} mA outside 5 mA")
     if figures["delay_ns"] > 6:
         misses.append(f"delay {figures['delay_ns']:.3g} ns over 6 ns")
-    if figures["armed_ua"] > 5:
-        misses.append(f"armed current {figures['armed_ua']:.3g} uA over 5 uA")
+    if figures["armed_ua"] > 25:
+        misses.append(f"armed current {figures['armed_ua']:.3g} uA over 25 uA")
     if figures["idle_ua"] > 0.1:
         misses.append(f"idle current {figures['idle_ua']:.3g} uA over 0.1 uA")
     return misses
@@ -317,7 +317,7 @@ BLOCK_NOTES = {
             "4.0 ns at every crossing, and idle current at most 60 uA."),
     "unit": "Budget: driver skew at the 0.5 V crossings within 0.3 ns.",
     "zcd": ("Budget: current at the NMOS turn-off within 5 mA of zero in a 40 mA pulse at code 001, "
-            "comparator delay at most 6 ns, at most 5 uA while armed and no current while off "
+            "comparator delay at most 6 ns, at most 25 uA while armed and no current while off "
             "(read as below 0.1 uA)."),
 }
 

@@ -102,8 +102,8 @@ make buck     # draws and extracts the core, then runs the buck bench at typical
 make test     # builds the model, installs the Python requirements and runs the tests
 ```
 
-`make signoff` runs every check and every corner of the stage, `make blocks` runs the four
-block benches at tt, and `bash .ci/run` does what CI does. `make layout` draws the three blocks
+`make signoff` runs every check and every corner of the stage, `make blocks` runs the five
+block benches at tt, and `bash .ci/run` does what CI does. `make layout` draws the five blocks
 into `build/gds/`, and `make extract` writes the unit's merged netlist. Outside CI,
 `make crossings` runs the block benches at the crossings (`doc/crossings.rst`), `make codestep`
 steps the code while switching, and `make layout-plot` renders `doc/vasseg_unit_layout.png`.
@@ -117,7 +117,7 @@ steps the code while switching, and `make layout-plot` renders `doc/vasseg_unit_
 |---|---|
 | `cells/` | one hand-written SPICE file a block, with the reason for each device size |
 | `benches/` | ngspice decks, one for each figure of the specification, and the block benches |
-| `layout/` | the gdstk script that draws the unit, the shifter and the generator, and the plot of the unit |
+| `layout/` | the gdstk scripts that draw every leaf block, one module a block on shared drawing helpers, and the plot of the unit |
 | `model/` | the real-number SystemVerilog model of the stage with its filter, and its testbench |
 | `vasseg/` | the sizing tables (`tables.py`), the finger merge, the crossings run, the model's parameter extraction, runner and sweep, the datasheet generator and the measurement code that the benches call |
 | `tests/` | tests of the measurement code, the merge, the model and the datasheet, on inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
@@ -178,7 +178,8 @@ It takes the PMOS gates' drive (pvin less the gate) over the whole window until
 vddl is valid, and the NMOS gates' drive until the supervisor's ok asserts. From then on pwm
 low rightly turns the NMOS side on, before vddl has reached its valid level.
 
-The drawn blocks' own rows use `benches/ls.sp`, `benches/dtg.sp` and `benches/unit_skew.sp`.
+The drawn blocks' own rows use `benches/ls.sp`, `benches/dtg.sp`, `benches/sup.sp`,
+`benches/zcd.sp` and `benches/unit_skew.sp`.
 
 ### Bench times
 
