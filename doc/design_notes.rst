@@ -479,8 +479,8 @@ Power-up drive with the drawn supervisor
    about 0.77 of its value instead of 0.88, ok resolved about 0.4 us later, and the enables
    stayed near 0.2 V until avin was 1.2 V. The hold capacitor is now 48 um2 in four fingers.
    On scratch copies of the extracted netlist, 24 um2 gave 0.428 V and 48 um2 0.392 V. Drawn
-   and extracted, powerup gives 0.397 V at ss_cold and 0.413 V worst over 20 mismatch samples
-   at each cold corner (``signoff sim signoff/vasseg.toml powerup``, outside CI).
+   and extracted, powerup gives 0.397 V at ss_cold and 0.412 V worst over 20 mismatch samples
+   at each cold corner (CI e46c1e5).
 
 Power-up run past its time-out
    In the same run, one of the 40 mismatch samples of powerup at ff_cold had not finished after
@@ -722,7 +722,8 @@ Current through the comparator with dcm low
    disabled comparator held common_gate at avin through its preset, so the sense input was
    fully on, and the trip switch, with its gate at 0 V, conducted once dn went below vss. That
    drew about 24 uA from avin into dn. The preset now takes its supply through a PMOS that
-   dcm_v low opens, and the ratio reads 0.63 % on the schematic.
+   dcm_v low opens. The ratio then read 0.63 % on the schematic, and in CI e46c1e5 it reads
+   0.96 % extracted, with the model's unit fit at 0.49 %.
 
 Held bias
    The previous cell sampled ``bias_p`` and kept the pair's gate by charge between NMOS

@@ -248,7 +248,8 @@ Minor findings of the modes
      - It draws current only from the fall of phase_nb until lsoff sets, and not at all
        with dcm_v low.
      - The armed and idle currents of ``benches/zcd.sp`` and the rows of
-       ``signoff/vasseg_zcd.toml``, and the 0.1 mA point of the pfm bench.
+       ``signoff/vasseg_zcd.toml``, the 0.1 mA point of the pfm bench, and the
+       gate_charge_ratio row, whose code-000 run has dcm low with dn below vss.
    * - After the zero crossing sw rings at about 17 MHz with a Q near 3000, so the next
        pulse's turn-on loss and the time step depend on the ring's phase.
      - An anti-ring transmission gate from sw to the new vout pin, on while lsoff is set.

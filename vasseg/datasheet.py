@@ -801,9 +801,10 @@ def write_datasheet(context):
     blocks = context["blocks"]
     out.append("## Layout")
     out.append("")
-    out.append("The unit segment, the level shifter and the dead-time generator are drawn. The stage places "
-               "one extracted unit seven times, so the 1:2:4 ratio comes from placement alone, and the "
-               "supervisor stays a schematic.")
+    out.append("Every leaf block is drawn: the unit segment, the level shifter, the dead-time generator, the "
+               "supervisor and the zero-cross comparator. The stage places one extracted unit seven times, so "
+               "the 1:2:4 ratio comes from placement alone, and only its wiring between the blocks stays a "
+               "schematic, as estimated loads.")
     out.append("")
     out.append(f"![vasseg_unit layout]({context['plots']['layout']})")
     out.append("")

@@ -163,7 +163,7 @@ def main(argv=None):
         columns = ["corner", "vin_v", "temp_c"] + sorted(
             {key for row in parameter_rows for key in row} - {"corner", "vin_v", "temp_c"})
         write_csv(os.path.join(args.doc, "model_parameters.csv"), columns, parameter_rows,
-                  "Transistor block runs of the model bench on the extracted core, schematic supervisor", source)
+                  "Transistor block runs of the model bench on the extracted core", source)
 
         # Model sweep
         paths = {corner: parameter_file(folders[(corner, None)]) for corner in SWEEP_CORNERS}
@@ -173,7 +173,7 @@ def main(argv=None):
         # Transistor spot checks at tt
         spot_rows = spot_checks(args.dir, paths["tt"], args.jobs)
         write_csv(os.path.join(args.doc, "spot_checks.csv"), SPOT_COLUMNS, spot_rows,
-                  "Model against the transistor buck (extracted core, schematic supervisor) at tt", source)
+                  "Model against the transistor buck (extracted core) at tt", source)
     except MeasurementError as error:
         print(f"model sweep: {error}", file=sys.stderr)
         return 2

@@ -24,42 +24,61 @@ out.
 ## Results
 
 The stage rows run on the drawn level shifters, dead-time generator, supervisor, zero-cross
-comparator and unit segments, each extracted with capacitance only. Only the stage's wiring
-between blocks stays a schematic, as estimated loads. The unit is Magic's netlist with its
-fingers merged by `vasseg/merge.py`. Figures come from ngspice in the
-run named beside them.
+comparator and unit segments, each extracted with capacitance only, and the kit buffers that
+stand in for the logic on pwm, the code and dcm run on the kit's own layout. Only the stage's
+wiring between blocks stays a schematic, as estimated loads. The unit is Magic's netlist with
+its fingers merged by `vasseg/merge.py`. Figures come from ngspice in the run named beside
+them.
 
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
-| Efficiency at 100 mA, code 111 | at least 85 % (stretch 90 %) | 93.59 % worst, 94.57 % at tt | ff_hot worst | extracted | CI 4988aa0 |
-| Vout error at 100 mA, code 111 | at most 2 % | 0.0091 % worst, 0.0021 % at tt | ss_cold worst | extracted | CI 4988aa0 |
-| Light-load gain at 10 mA, 3.6 V (code 001 93.06 %, code 111 84.50 %) | at least 3 points | 8.56 points | tt | extracted | CI 4988aa0 |
-| Dead time before sw rises | 0.5 to 5 ns | 2.49 to 3.03 ns | every corner | extracted | CI 4988aa0 |
-| Dead time before sw falls | 0.5 to 5 ns | 2.68 to 3.53 ns | every corner | extracted | CI 4988aa0 |
-| Dead time before sw rises, 20 mismatch samples a corner | 0.5 to 5 ns | 2.45 to 3.07 ns | every corner | extracted | CI 4988aa0 |
-| Dead time before sw falls, 20 mismatch samples a corner | 0.5 to 5 ns | 2.59 to 3.58 ns | every corner | extracted | CI 4988aa0 |
-| Rp + Rn at code 111, routing included | at most 1.5 ohm | 1.224 ohm | ss_hot | extracted, no wire resistance | CI 4988aa0 |
-| Gate charge error from 1:2:4 (group 1 is 29.9 pC) | at most 10 % | 1.14 % | tt | extracted | CI 4988aa0 |
-| Driver, level-shifter and bias current from Vin | at most 3 mA | 0.877 mA | tt | extracted | CI 4988aa0 |
-| Leakage into sw at Vin/2, every segment off (stretch) | at most 1 uA | 1.55 uA, missed | ff_hot (0.29 uA at ss_hot) | extracted | CI 4988aa0 |
-| Largest power-gate drive at power-up, before vddl is valid (own row) | at most 0.5 V | 0.386 V, 0.408 V with mismatch | ss_cold | extracted | CI 4988aa0 |
-| Model against transistors at 100 mA, code 111 (model 94.567 %, transistors 94.568 %) | at most 2 points | 0.0015 points | tt | model, on extracted block runs | CI 4988aa0 |
-| Worst miss of the seven-unit fit of the model's parameters (own row) | at most 5 % | 0.50 % | tt | extracted | CI 4988aa0 |
-| Model less transistors, spot checks at codes 001 and 111, 1, 10 and 100 mA | none | -1.85 to +0.67 points | tt | model and extracted | `make model-sweep` at 4d0a11c |
+| Efficiency at 100 mA, code 111 | at least 85 % (stretch 90 %) | 93.22 % worst, 94.30 % at tt | ff_hot worst | extracted | CI e46c1e5 |
+| Vout error at 100 mA, code 111 | at most 2 % | 0.031 % worst, 0.016 % at tt | ff_hot worst | extracted | CI e46c1e5 |
+| Light-load gain at 10 mA, 3.6 V (code 001 92.56 %, code 111 83.70 %) | at least 3 points | 8.86 points | tt | extracted | CI e46c1e5 |
+| Dead time before sw rises | 0.5 to 5 ns | 2.53 to 3.04 ns | every corner | extracted | CI e46c1e5 |
+| Dead time before sw falls | 0.5 to 5 ns | 2.73 to 3.59 ns | every corner | extracted | CI e46c1e5 |
+| Dead time before sw rises, 20 mismatch samples a corner | 0.5 to 5 ns | 2.49 to 3.10 ns | every corner | extracted | CI e46c1e5 |
+| Dead time before sw falls, 20 mismatch samples a corner | 0.5 to 5 ns | 2.68 to 3.63 ns | every corner | extracted | CI e46c1e5 |
+| Rp + Rn at code 111, routing included | at most 1.5 ohm | 1.353 ohm | ss_hot | extracted, no wire resistance | CI e46c1e5 |
+| Gate charge error from 1:2:4 (group 1 is 31.6 pC) | at most 10 % | 0.96 % | tt | extracted | CI e46c1e5 |
+| Driver, level-shifter and bias current from Vin | at most 3 mA | 0.927 mA | tt | extracted | CI e46c1e5 |
+| Leakage into sw at Vin/2, every segment off (stretch) | at most 1 uA | 0.749 uA | ff_hot (0.211 uA at ss_hot) | extracted | CI e46c1e5 |
+| Largest power-gate drive at power-up, before vddl is valid (own row) | at most 0.5 V | 0.397 V, 0.412 V with mismatch | ss_cold | extracted | CI e46c1e5 |
+| Model against transistors at 100 mA, code 111 (model 94.305 %, transistors 94.297 %) | at most 2 points | 0.0084 points | tt | model, on extracted block runs | CI e46c1e5 |
+| Worst miss of the seven-unit fit of the model's parameters (own row) | at most 5 % | 0.49 % | tt | extracted | CI e46c1e5 |
+| PFM efficiency at 1 mA, code 001 (own row) | at least 85 % | 88.62 % worst, 91.27 % at tt | ff_hot worst | extracted | CI e46c1e5 |
+| Inductor current at the NMOS turn-off in a PFM pulse (own row) | -5 to +5 mA | -1.89 to +0.58 mA | every corner | extracted | CI e46c1e5 |
+| The same, 20 mismatch samples a corner (own row) | -5 to +5 mA | -2.97 to +2.45 mA | ss_hot and ss_cold | extracted | CI e46c1e5 |
+| Sets of the zero-cross latch in 20 periods at 100 mA, dcm high (own row) | 0 | 0 | every corner | extracted | CI e46c1e5 |
+| Model less transistors, spot checks at codes 001 and 111, 1, 10 and 100 mA | none | -1.65 to +0.63 points | tt | model and extracted | `make model-sweep` at e46c1e5 |
 
-"CI 4988aa0" is the whole `.ci/run` on a clean clone of commit 4988aa0, with an empty HOME.
-The stage's configuration and the three drawn blocks' configurations all ended in SIGNOFF
-PASS, and every transistor figure equals that of the previous whole run (CI 2d3db1d), since
-the circuits did not change. The model's sweep from 1 to 100 mA, the best code for each load
-and the figures over the corners are in the datasheet, `doc/datasheet.md`.
+"CI e46c1e5" is the whole `.ci/run` on a clean clone of commit e46c1e5, with an empty HOME.
+The stage's configuration and the drawn blocks' configurations all ended in SIGNOFF PASS,
+except the comparator's, which ended in SIGNOFF OPEN on its three rows listed in
+`signoff/pending`. The model's sweep from 1 to 100 mA, the best code for each load and the
+figures over the corners are in the datasheet, `doc/datasheet.md`.
+
+Several locked figures moved against the previous whole run (CI 4988aa0), though each keeps
+its margin. Two changes account for them, and they were not run apart in a whole run. The
+NMOS arrays now have 0.65 um gates, which met the leakage stretch row (1.55 to 0.75 uA at
+ff_hot) and raised Rp + Rn at ss_hot from 1.224 to 1.353 ohm and group 1's gate charge from
+29.9 to 31.6 pC. The comparator, the fifth level shifter and the supervisor's lsoff path
+were added with diode emulation, and the supervisor is now drawn. Together the efficiency at
+100 mA fell from 94.57 to 94.30 % at tt and from 93.59 to 93.22 % at ff_hot, the avin current
+rose from 0.877 to 0.927 mA, the light-load gain rose from 8.56 to 8.86 points, the dead
+times moved by up to 0.09 ns, and the power-up drive at ss_cold rose from 0.386 to 0.397 V.
+The leakage attempts in `doc/design_notes.rst` give the share of the gate length alone at
+ff_hot.
 
 ![Efficiency against load at tt, model lines and transistor spot checks](doc/datasheet_efficiency_tt.png)
 
-| Block | Area | DRC and LVS | Own row at its corners (extracted) |
+| Block | Area | DRC and LVS | Own rows at their corners (extracted, CI e46c1e5) |
 |---|---|---|---|
-| `vasseg_unit` | 8,529 um^2 (limit 15,000) | clean, matched | driver skew 0.105 to 0.141 ns (limit 0.3 ns) at tt, ss_hot, ff_hot and sf at 125 C, 4.2 V |
+| `vasseg_unit` | 8,529 um^2 (limit 15,000) | clean, matched | driver skew 0.072 to 0.123 ns (limit 0.3 ns) at tt, ss_hot, ff_hot and sf at 125 C, 4.2 V |
 | `vasseg_ls` | 287 um^2 | clean, matched | delay 0.38 to 2.37 ns (limit 3 ns) at tt, ss_hot, ss_cold and fs at -40 C, 1.62 V in, 4.2 V out |
 | `vasseg_dtg` | 1,949 um^2 | clean, matched | gaps 2.39 to 3.81 ns (own limits 1.0 to 4.5 ns), 10 uA at tt, ff_cold, ff_hot and sf at 125 C, 4.2 V |
+| `vasseg_sup` | 2,180 um^2 | clean, matched | ok asserts at vddl of 0.98 to 1.35 V (below 1.62 V), 0.108 to 0.254 V after the shifters work, lsoff to enb 0.55 to 1.19 ns (limit 3 ns), 0.50 to 2.71 uA idle (limit 5 uA), at tt, ss_hot, ff_hot, fs at -40 C, 4.2 V and ss at -40 C, 2.7 V |
+| `vasseg_zcd` | 4,645 um^2 | clean, matched | turn-off current -1.64 to +0.20 mA (limit 5 mA either way) at tt, ss_hot, ff_hot and sf at 125 C, 4.2 V; delay, armed and idle current open |
 
 The rows that are not met yet, and every part of the specification that is not built yet, are
 listed in `signoff/pending`, which CI prints at the end of each run. How each figure moved from
@@ -72,6 +91,47 @@ and every power gate must stay within 0.5 V of its off rail until vddl is valid 
 gates until the supervisor's ok asserts). The stage holds no clocked logic yet. The code is a
 static input, and the controller that will set it is the next part (listed in
 `signoff/pending`), so there is no logic bench, no logic flow and no logic fault yet.
+
+## PFM and diode emulation
+
+With dcm high the stage emulates a diode on its low side. `vasseg_zcd` compares dn with the
+NMOS array's own vss during the NMOS interval. Its set path is armed only while phase_p is
+low, dcm_v is high and a blanking of about 10 to 13 ns has passed since phase_nb fell, and it
+draws current only in that window, from ibias through switched mirrors. When dn rises through
+the trip level, the latch sets lsoff, the supervisor raises every enb, and each NMOS gate falls
+through its unit's NOR. The trip level sits 16 to 28 mV below zero (extracted block runs), so
+that the loop's own delay of about 20 ns ends near zero current. The latch is cleared while
+phase_p is high, when phase_nb already holds every NMOS off, and dcm low only blocks new sets.
+While lsoff is set, a transmission gate of about 150 to 360 ohm holds sw at vout, so the ring
+of the inductor with the switch node dies out and every pulse starts from the same state.
+With dcm low the comparator draws nothing and the stage is the forced-PWM stage of the
+specification.
+
+In PFM the controller, here the bench, sends single pwm pulses with dcm high. The on-time is
+set from Vin for a 40 mA peak, and the pulse period is trimmed so that one pulse's charge
+carries the load at 1.8 V. With dcm high and a current that stays positive through the NMOS
+interval, the latch never sets, so in CCM the stage behaves as in forced PWM. The figures
+below are from the extracted core in CI e46c1e5.
+
+| Load | Code | Efficiency | Corner | Pulse period |
+|---|---|---|---|---|
+| 1 mA | 001 | 91.27 % | tt | 3.82 us |
+| 1 mA | 001 | 91.32 % | ss_hot | 5.41 us |
+| 1 mA | 001 | 90.00 % | ss_cold | 3.37 us |
+| 1 mA | 001 | 88.62 % | ff_hot | 3.30 us |
+| 1 mA | 001 | 93.62 % | ff_cold | 5.69 us |
+| 0.1 mA | 001 | 76.87 % | tt | 38.2 us |
+| 2 mA | 001 | 92.23 % | tt | 1.91 us |
+| 5 mA | 001 | 92.81 % | tt | 0.76 us |
+| 10 mA | 001 | 93.01 % | tt | 0.38 us |
+| 1 mA | 111 | 78.91 % | tt | 3.66 us |
+
+Vout stays within 0.017 % of 1.8 V at every point. In forced PWM the same 1 mA gives 63.50 % at
+code 001 and 35.71 % at code 111 (transistor spot checks of `make model-sweep` at e46c1e5). At
+0.1 mA the loss is about 54 uW, and the 10 uA that the bench draws from avin into ibias
+whatever the load is 36 uW of it at 3.6 V (arithmetic on these figures, not a separate run).
+Code 111 switches seven units' gate charge for each pulse, which is why code 001 is the code
+for PFM.
 
 ## Pins
 
@@ -183,31 +243,40 @@ The drawn blocks' own rows use `benches/ls.sp`, `benches/dtg.sp`, `benches/sup.s
 
 ### Bench times
 
-The whole of CI took 16.4 minutes on 8 cores in CI 4988aa0, of which the stage's sign-off took
-12.7 minutes and the three drawn blocks' configurations 2.0 minutes together. The times below
-come from `make times` on that run, which reads the start and end of each run folder. Each
-buck run is one single-thread ngspice process. The lightload figure is the wall time of its
-command, which runs four such processes side by side. The model bench runs its buck beside
-its thirteen block runs, which took 1.6 CPU-minutes together, and the model itself takes a few
-seconds. The faults check reruns only the rows that its faults name, and took half a minute.
-The runs add up to about 115 CPU-minutes, so on a 2-core machine the whole run should take
-about an hour. That is an estimate from these times, not a run on such a machine. A second
-whole run, on commit f552761 while other work shared the machine, gave the same figures in
-23.9 minutes, with every bench about 1.45 times slower.
+The whole of CI took 32.9 minutes on 8 cores in CI e46c1e5, over the 30-minute aim. The
+stage's sign-off took 26.3 minutes and the five drawn blocks' configurations 4.4 minutes
+together, of which the comparator's took 2.1 and the unit's 1.6. The times below come from
+`make times` on that run, which reads the start and end of each run folder. Each buck run is
+one single-thread ngspice process. The lightload figure is the wall time of its command,
+which runs four such processes side by side, and the pfm figure at tt is likewise six
+processes. The model bench runs its buck beside its thirteen block runs. The faults check
+reruns only the rows that its faults name, and took 1.3 minutes.
+
+The benches of diode emulation and PFM added about 53 minutes of run time (buck_dcm 20.1,
+zcd_pulse 17.3 and pfm 15.3), and powerup, now with dcm high, grew from 11.5 to 18.7. The
+bench that breaks the aim is buck_dcm, whose five runs (5.0 minutes the longest) each trim
+the forced-PWM steady state again before their 20 periods. The runs add up to about 180
+minutes of run time, more with the side-by-side processes, so on a 2-core machine the whole
+run should take well over an hour and a half. That is an estimate from these times, not a run
+on such a machine.
 
 | Bench | Runs | Sum of run times (min) | Longest run (min) |
 |---|---|---|---|
-| buck | 5 | 37.1 | 7.9 |
-| lightload | 1 | 7.5 (four processes) | 7.5 |
-| model | 1 | 5.2 (the buck with the block runs beside it) | 5.2 |
-| deadtime | 105 | 13.4 | 0.2 |
-| powerup | 45 | 11.5 | 0.3 |
-| current | 1 | 0.9 | 0.9 |
-| gatecharge | 1 | 0.7 | 0.7 |
-| model_parameters | 1 | 0.3 (thirteen processes, 1.4 CPU-minutes) | 0.3 |
-| ron | 1 | 0.1 | 0.1 |
-| leakage | 2 | 0.1 | 0.1 |
-| unit_skew (vasseg_unit) | 4 | 5.2 | 1.3 |
+| buck | 5 | 62.1 | 14.4 |
+| deadtime | 105 | 23.5 | 0.4 |
+| buck_dcm | 5 | 20.1 | 5.0 |
+| powerup | 45 | 18.7 | 0.8 |
+| zcd_pulse | 45 | 17.3 | 0.8 |
+| pfm | 5 | 15.3 (six processes at tt) | 6.6 |
+| lightload | 1 | 11.8 (four processes) | 11.8 |
+| model | 1 | 9.4 (the buck with the block runs beside it) | 9.4 |
+| current | 1 | 1.4 | 1.4 |
+| gatecharge | 1 | 1.0 | 1.0 |
+| model_parameters | 1 | 0.9 (thirteen processes) | 0.9 |
+| ron | 1 | 0.2 | 0.2 |
+| leakage | 2 | 0.2 | 0.1 |
+| unit_skew (vasseg_unit) | 4 | 5.6 | 1.4 |
+| zcd (vasseg_zcd) | 4 | 7.5 | 2.1 |
 
 ## Model
 
