@@ -487,7 +487,7 @@ Runs past their time-outs
    the bench's one minute, while every core was busy, and the row failed on it. Single runs
    took 16 to 29 s each with three side by side (``build/pu_mm``), and the bench now has three
    minutes. The next whole run, on commit 100ef09 with the same circuits as CI e46c1e5, ran each
-   bench 1.0 to 1.6 times slower on the shared machine (the pfm bench at tt 10.0 against 6.6
+   bench 1.0 to 1.6 times slower (the pfm bench at tt 10.0 against 6.6
    minutes). pfm at tt passed its ten minutes and two zcd_pulse runs at tt their one minute, so
    the rows failed and the zcd fault had nothing to catch. Each time-out of the modes' benches
    is now about twice the longest run of the two whole runs (zcd_pulse 2, buck_dcm 14 and pfm

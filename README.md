@@ -53,6 +53,8 @@ them.
 | Model less transistors, spot checks at codes 001 and 111, 1, 10 and 100 mA | none | -1.65 to +0.63 points | tt | model and extracted | `make model-sweep` at e46c1e5 |
 
 "CI e46c1e5" is the whole `.ci/run` on a clean clone of commit e46c1e5, with an empty HOME.
+The last whole run, CI 760f539, changed only bench time-outs and documents, and gave every
+figure of the stage's configuration to the digit printed in its values table.
 The stage's configuration and the drawn blocks' configurations all ended in SIGNOFF PASS,
 except the comparator's, which ended in SIGNOFF OPEN on its three rows listed in
 `signoff/pending`. The model's sweep from 1 to 100 mA, the best code for each load and the
@@ -251,6 +253,11 @@ one single-thread ngspice process. The lightload figure is the wall time of its 
 which runs four such processes side by side, and the pfm figure at tt is likewise six
 processes. The model bench runs its buck beside its thirteen block runs. The faults check
 reruns only the rows that its faults name, and took 1.3 minutes.
+
+The last whole run, CI 760f539 with the same circuits and longer time-outs, took 45.3 minutes,
+of which the stage's sign-off took 36.1 minutes. Its benches ran 1.0 to 1.7 times slower than
+in CI e46c1e5, and the drawn blocks' configurations, which run no command bench, 1.3 to 1.7
+times. The cause was not traced. Both runs miss the 30-minute aim.
 
 The benches of diode emulation and PFM added about 53 minutes of run time (buck_dcm 20.1,
 zcd_pulse 17.3 and pfm 15.3), and powerup, now with dcm high, grew from 11.5 to 18.7. The
