@@ -801,10 +801,8 @@ def write_datasheet(context):
     blocks = context["blocks"]
     out.append("## Layout")
     out.append("")
-    out.append("Every leaf block is drawn: the unit segment, the level shifter, the dead-time generator, the "
-               "supervisor and the zero-cross comparator. The stage places one extracted unit seven times, so "
-               "the 1:2:4 ratio comes from placement alone, and only its wiring between the blocks stays a "
-               "schematic, as estimated loads.")
+    out.append("The stage places one extracted unit seven times, so the 1:2:4 ratio comes from placement "
+               "alone.")
     out.append("")
     out.append(f"![vasseg_unit layout]({context['plots']['layout']})")
     out.append("")

@@ -10,6 +10,7 @@ import sys
 import tomllib
 
 from vasseg import model
+from vasseg.datasheet import core_label
 from vasseg.records import MeasurementError, parse_number
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -148,6 +149,8 @@ def main(argv=None):
     source = source_line()
     with open(os.path.join(ROOT, "signoff", "vasseg.limits.toml"), "rb") as handle:
         temperatures = {corner["name"]: corner["temp"] for corner in tomllib.load(handle)["corner"]}
+    with open(os.path.join(ROOT, CONFIG), "rb") as handle:
+        core = core_label(tomllib.load(handle))
 
     try:
         # Block runs and their parameters
@@ -163,7 +166,7 @@ def main(argv=None):
         columns = ["corner", "vin_v", "temp_c"] + sorted(
             {key for row in parameter_rows for key in row} - {"corner", "vin_v", "temp_c"})
         write_csv(os.path.join(args.doc, "model_parameters.csv"), columns, parameter_rows,
-                  "Transistor block runs of the model bench on the extracted core", source)
+                  f"Transistor block runs of the model bench on the {core}", source)
 
         # Model sweep
         paths = {corner: parameter_file(folders[(corner, None)]) for corner in SWEEP_CORNERS}
@@ -173,7 +176,7 @@ def main(argv=None):
         # Transistor spot checks at tt
         spot_rows = spot_checks(args.dir, paths["tt"], args.jobs)
         write_csv(os.path.join(args.doc, "spot_checks.csv"), SPOT_COLUMNS, spot_rows,
-                  "Model against the transistor buck (extracted core) at tt", source)
+                  f"Model against the transistor buck ({core}) at tt", source)
     except MeasurementError as error:
         print(f"model sweep: {error}", file=sys.stderr)
         return 2
