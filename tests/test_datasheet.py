@@ -229,3 +229,28 @@ def test_absolute_path_is_refused(tmp_path, capsys):
     assert datasheet.main(argv) == 2
     assert "absolute path" in capsys.readouterr().err
     assert os.listdir(paths["out"]) == []
+
+
+# Reverse-recovery bound
+def test_recovery_bound_known_answer():
+    facts = {"vin": (2.7, 4.2), "period": 250e-9, "vout_target": 1.8}
+    by_name = {"dead_time_rise": {"values": [("tt", 3.0), ("ss_hot", 4.0)]},
+               "dead_time_rise_mismatch": {"values": [("ss_hot/1", 3.5)]}}
+    text = datasheet.recovery_text(facts, by_name, "run X")
+    assert "0.40 nC" in text
+    assert "6.7 mW" in text
+    assert "3.7 %" in text
+
+
+def test_recovery_bound_takes_the_longer_row():
+    facts = {"vin": (2.7, 4.2), "period": 250e-9, "vout_target": 1.8}
+    for first, second in ((2.0, 4.0), (4.0, 2.0)):
+        by_name = {"dead_time_rise": {"values": [("tt", first)]},
+                   "dead_time_rise_mismatch": {"values": [("tt/1", second)]}}
+        assert "0.40 nC" in datasheet.recovery_text(facts, by_name, "run X")
+
+
+def test_recovery_bound_needs_a_dead_time():
+    facts = {"vin": (2.7, 4.2), "period": 250e-9, "vout_target": 1.8}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.recovery_text(facts, {"dead_time_rise": {"values": []}}, "run X")

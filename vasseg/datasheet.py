@@ -577,6 +577,28 @@ def status_text(entry):
     return status + (" (stretch)" if entry["spec"].get("stretch") and status in ("met", "missed") else "")
 
 
+def recovery_text(facts, by_name, run):
+    """The hand bound on the body diodes' reverse-recovery loss at 100 mA."""
+    rises = [row_figures(by_name[name])[2] for name in ("dead_time_rise", "dead_time_rise_mismatch")
+             if name in by_name and by_name[name]["values"]]
+    if not rises:
+        raise DatasheetError("values.csv: no dead_time_rise figure for the recovery bound")
+    longest_ns = max(rises)
+    load = 0.1
+    charge_nc = load * longest_ns
+    vin = facts["vin"][1]
+    loss_mw = charge_nc * 1e-9 * vin / facts["period"] * 1e3
+    delivered_mw = load * facts["vout_target"] * 1e3
+    return ("The kit's junction diodes store no charge, so no figure here carries the reverse-recovery loss "
+            "of the NMOS body diodes. A simple bound: the charge that recovers as sw rises can't exceed "
+            "what the body diode carried in the dead time before it, which is at most the load current for "
+            f"the longest rise dead time. At 100 mA and {number(longest_ns)} ns ({run}) that is "
+            f"{charge_nc:.2f} nC, which at {vin:g} V costs at most {loss_mw:.1f} mW, "
+            f"{100 * loss_mw / delivered_mw:.1f} % of the {delivered_mw:g} mW delivered. The bound takes no "
+            "recombination into account, so the real loss is smaller. A capacitance-only extraction also "
+            "leaves the metal resistance inside each unit out of every on-resistance figure.")
+
+
 def write_datasheet(context):
     run = context["run"]
     config = context["config"]
@@ -666,6 +688,8 @@ def write_datasheet(context):
                                     source])
     out.append(table(["Parameter", "Where", "Min", "Typ", "Max", "Unit", "Limit", "Status", "From"],
                      characteristic_rows))
+    out.append("")
+    out.append(recovery_text(facts, by_name, run))
     out.append("")
 
     # Efficiency against load
