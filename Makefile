@@ -23,8 +23,10 @@ blocks:
 signoff: all
 	signoff run $(CONFIG)
 
+# Run and process minutes of every bench of the last sign-off runs, the stage's and the blocks'
+SPEC_FOLDERS ?= $(wildcard build/signoff/vasseg/spec build/signoff/vasseg_*/spec)
 times:
-	$(PYTHON) -m vasseg.bench_times
+	$(PYTHON) -m vasseg.bench_times $(SPEC_FOLDERS)
 
 # Light load at code 001 with 5 and with 400 periods before the window (design review R1)
 settling:

@@ -1,6 +1,6 @@
-Vasseg diode emulation in CCM at 100 mA, code 111: sets of the zero-cross latch
+Vasseg diode emulation in CCM, code 111: sets of the zero-cross latch from the computed steady state
 .param vdd=3.6 vlogic=1.8
-.param code0=1 code1=1 code2=1 iload=0.1 vout_target=1.8 settle=5
+.param code0=1 code1=1 code2=1 iload=0.1 vout_target=1.8 settle=2
 .param period=250n duty=0.5 il0={iload} vc0={vout_target}
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -17,6 +17,7 @@ Vasseg diode emulation in CCM at 100 mA, code 111: sets of the zero-cross latch
 .include filter.inc
 
 .csparam vdd={vdd}
+.csparam vlogic={vlogic}
 .csparam iload={iload}
 .csparam vout_target={vout_target}
 .csparam settle={settle}
@@ -25,22 +26,36 @@ Vasseg diode emulation in CCM at 100 mA, code 111: sets of the zero-cross latch
 
 .control
 set num_threads=1
-save v(out) i(l1) v(xstage.lsoff)
+save i(l1) v(xstage.lsoff)
 
-* Trim in forced PWM
-* The trim runs with dcm low, so that a latch that sets falsely shows up in the count below
-* rather than as a trim that does not settle.
-.include duty_trim.inc
-
-* Twenty periods with dcm high from the trimmed state
-* Counting starts after the settle periods, because the latch starts undefined in a run
-* from 0 V.
-let t_start = settle*period
-let t_stop = (settle + 20)*period
+* Start at the computed steady state
+* The count needs only a state, not a measured window, so the stage starts from estimates
+* instead of a trim. The duty is the deadtime bench's estimate plus the drop of the body diodes
+* in the two dead times (0.7 V for about 3 ns each), which that estimate leaves out. The run
+* starts halfway through an NMOS interval, because there the stage's first 20 ns from 0 V cost
+* only the body diode's drop. Started on a pwm edge, the late first PMOS turn-on took 15 mA off
+* the inductor at 100 mA. The inductor starts above the valley by what it loses before the PMOS
+* turns on, about 10 ns after pwm rises.
+let duty = (vout_target + 0.7*iload + 0.7*6n/period)/vdd
+let valley = iload - (vdd - vout_target)*duty*period/(2*inductance)
+let lead = (1 - duty)*period/2
+let il0 = valley + (lead + 10n)*vout_target/inductance
 alterparam duty = $&duty
 alterparam il0 = $&il0
 alterparam dcm = 1
 reset
+
+* pwm rises after the lead
+* alter follows reset, which would undo it.
+let width = duty*period - 0.2n
+alter @vpwm[pulse] = [ 0 $&vlogic $&lead 0.2n 0.2n $&width $&period ]
+
+* Twenty periods with dcm high after the settle periods
+* The latch starts undefined in a run from 0 V, and the first PMOS interval clears it. At tt
+* the first period's valley was already within 0.1 mA of the next, so one period would do, and
+* the second is a spare. A later start would only let the duty's error move the valley further.
+let t_start = lead + settle*period
+let t_stop = lead + (settle + 20)*period
 tran 0.5n $&t_stop uic
 
 * Rising crossings of lsoff through avin/2 in the window

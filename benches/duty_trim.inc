@@ -14,6 +14,7 @@ let tolerance_drift = iload/1000
 let tolerance_mean = iload/200
 let duty_step = 0.002
 let il0_step = 0.002
+let trim_step_max = 2n
 let runs = 0
 let settled = 0
 
@@ -33,7 +34,7 @@ while runs < 16
   alterparam duty = $&duty
   alterparam il0 = $&il0
   reset
-  tran 0.5n $&trim_end uic
+  tran 0.5n $&trim_end 0 $&trim_step_max uic
   meas tran valley1 find i(l1) at=$&trim_start
   meas tran valley2 find i(l1) at=$&valley_time2
   meas tran valley3 find i(l1) at=$&valley_time3

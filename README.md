@@ -233,7 +233,7 @@ as four single-thread ngspice processes side by side.
 | buck_point | efficiency_pct | one buck run at `--at code=N --at iload=A`, for the spot checks of `make model-sweep`; no row uses it, so sign-off does not run it |
 | zcd_pulse | i_off_ma, the inductor current as the NMOS gates fall through 0.5 V | three PFM pulses of 40 mA peak at code 001, dcm high, the third measured |
 | pfm | efficiency_pct, vout_error_pct | 1 mA at code 001 at every corner, and at tt also 0.1, 2, 5 and 10 mA and 1 mA at code 111, each a single-thread process with its period trimmed for 1.8 V |
-| buck_dcm | lsoff_sets | trimmed in forced PWM, then 20 periods at 100 mA, code 111, dcm high |
+| buck_dcm | lsoff_sets, valley_ma | 60 and 100 mA at code 111, dcm high, 20 periods from the computed steady state without a trim |
 
 The powerup bench runs with dcm high, because the zero-cross latch comes up in either state.
 It takes the PMOS gates' drive (pvin less the gate) over the whole window until
