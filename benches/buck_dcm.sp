@@ -33,9 +33,8 @@ save i(l1) v(xstage.lsoff)
 * instead of a trim. The duty is the deadtime bench's estimate plus the drop of the body diodes
 * in the two dead times (0.7 V for about 3 ns each), which that estimate leaves out. The run
 * starts halfway through an NMOS interval, because there the stage's first 20 ns from 0 V cost
-* only the body diode's drop. Started on a pwm edge, the late first PMOS turn-on took 15 mA off
-* the inductor at 100 mA. The inductor starts above the valley by what it loses before the PMOS
-* turns on, about 10 ns after pwm rises.
+* only the body diode's drop, where on a pwm edge they cost the PMOS side. The inductor starts
+* above the valley by what it loses before the PMOS turns on, about 10 ns after pwm rises.
 let duty = (vout_target + 0.7*iload + 0.7*6n/period)/vdd
 let valley = iload - (vdd - vout_target)*duty*period/(2*inductance)
 let lead = (1 - duty)*period/2

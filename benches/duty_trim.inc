@@ -14,6 +14,10 @@ let tolerance_drift = iload/1000
 let tolerance_mean = iload/200
 let duty_step = 0.002
 let il0_step = 0.002
+
+* Trim runs take steps of up to 2 ns, against the measured window's 0.5 ns, which saves about
+* a fifth of each. At tt no efficiency moved by more than 0.011 points, and the stored energy
+* stayed inside the efficiency measurement's guard.
 let trim_step_max = 2n
 let runs = 0
 let settled = 0

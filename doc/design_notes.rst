@@ -322,6 +322,150 @@ At code 111 and 100 mA the model's figures at ss_hot and ff_hot, 93.82 % and 93.
 0.05 and 0.22 points below the transistor buck rows of CI 4988aa0 (93.87 % and 93.59 %),
 whose circuits are the ones measured here.
 
+Run time of the sign-off
+------------------------
+
+The whole CI is CPU-bound, so its wall time on 8 cores is about the sum of every process's run
+time over 8. ``make times`` (``vasseg/bench_times.py``) gives that sum from the run folders that
+sign-off leaves, and CI prints it after the sign-off. A deck's run is one ngspice process, timed
+from its command file to the newest file in its folder. A command bench starts several
+processes, each in a folder of its own with its deck and ``run.log``, and each of them is timed
+from its deck to the newest file in that folder. The model's block runs are the exception,
+because all thirteen decks are written before the first of them starts, so their wall times are
+read from the ``run_times.txt`` that the bench writes. The table gives the runs' and the
+processes' sums side by side, so the lightload bench's four processes count four times.
+
+We timed each change at tt with ``signoff sim signoff/vasseg.toml BENCH --corner tt --samples 0``
+(extracted blocks), before and after, while other work shared the machine. Wall times then
+move by up to about 1.5 times between two runs of the same deck, so we also give the number of
+time points that ngspice reports, which does not depend on the load. The lightload figures come
+from a scratch configuration whose bench runs ``python3 -m vasseg.lightload --codes 111 001``,
+because the four codes side by side would have taken more cores than we had.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Before, at tt
+     - After, at tt
+     - Figures before and after
+   * - buck_dcm from the computed steady state, at 60 and 100 mA
+     - one run at 100 mA, 5.0 min, 76,720 time points (four trim runs, then 25 periods)
+     - two runs, 2.2 and 1.7 min, 33,466 time points together
+     - no set at 100 mA in either, valley 75.9 mA after the trim and 72.9 mA from the
+       computed state; 20 sets at 60 mA (the comparator as it is)
+   * - Trim runs at steps of up to 2 ns (``benches/duty_trim.inc``), buck
+     - 9.3 min, 145,550 time points
+     - 10.4 min on a busier machine, 118,072 time points
+     - efficiency 94.2958 and 94.2957 %, stored energy 0.1175 and 0.1205 % (guard 1 %),
+       Vout error 0.0156 and 0.0144 %, four trim runs and a duty of 52.46 % in both
+   * - The same, lightload at codes 111 and 001
+     - two processes of 11.8 min, 142,347 and 142,261 time points
+     - two processes of 11.4 min, 114,910 and 114,645 time points
+     - code 111 83.701 and 83.712 %, code 001 92.564 and 92.567 %, gain 8.863 and 8.855
+       points, stored energy 0.174 and 0.273 % at code 111 and 0.284 and 0.400 % at 001
+
+Each trim run takes about 7,700 time points for its 20 periods at 2 ns, against about 14,600
+at 0.5 ns, but the longer steps need more iterations each. Two copies of the buck_dcm deck at
+100 mA in forced PWM, run side by side at tt, took 1.1 min with 16,150 points at 0.5 ns and
+0.9 min with 8,508 points at 2 ns, and their valleys agreed within 0.02 mA. So a trim run costs
+about a fifth less, and a buck or lightload process, whose four trim runs are about 40 % of its
+points, about 8 % less. That is about 5 of the buck bench's 62 run-minutes and about 4 of
+lightload's 47 process-minutes. The measured window keeps its 0.5 ns step, and every corner,
+sample and period of it stays. The price is at light load, where the window's stored energy
+rose from 0.28 to 0.40 % at code 001, still well inside the 1 % guard, and the efficiencies
+moved by at most 0.011 points.
+
+buck_dcm drops from about 20 run-minutes to about 9, judged by its time points at tt, although
+it now runs two loads. All of these are estimates from one corner, and no whole run has been
+made with the changes.
+
+We also tried a TMAX for the powerup bench, whose ``tran 10n`` holds all of its 70 us to 10 ns
+steps. The figure reads lower as the step grows, because its largest drive is a short peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - gate_on_v at tt
+     - gate_on_v at ss_cold
+     - Run at ss_cold
+   * - 100 ns
+     - 0.3140 V
+     - 0.3830 V
+     - 0.1 min
+   * - 20 ns
+     - 0.3254 V
+     - 0.3946 V
+     - 0.3 min
+   * - 10 ns (as committed)
+     - 0.3274 V
+     - 0.3966 V
+     - 0.5 min
+   * - 5 ns
+     - 0.3283 V
+     - 0.3975 V
+     - 1.1 min
+
+A coarser step would have made the row's figure optimistic, so the bench keeps 10 ns. Note that
+even 10 ns reads about 1 mV low against 5 ns, which is small beside the row's 0.1 V of margin.
+The deadtime bench's 105 runs measure their third period at 0.5 ns and take about 10 s each, so
+they were left alone. pfm already runs its trim at its window's 2 ns, because each trim run is a
+whole run that may become the measured one. zcd_pulse was not touched, and the model bench and
+pfm were not timed here, because each starts six processes at once.
+
+Start of buck_dcm
+~~~~~~~~~~~~~~~~~
+
+The first version of the computed start put the inductor at its valley on a pwm rising edge,
+as the deadtime bench does. At 100 mA and tt the valley then fell from 75 to about 58 mA in the
+first period and stayed there. The stage's nodes start at 0 V, so its first PMOS turn-on came
+about 17 ns late, and the body diode carried the current at -0.75 V instead of the PMOS at Vin.
+The run now starts halfway through an NMOS interval, where the same wake-up costs only the
+diode's drop, and the inductor starts above the valley by its fall until the PMOS turns on. The
+duty adds the body diodes' drop in the two dead times (0.7 V for about 3 ns each) to the
+deadtime bench's estimate. At tt that term is 17 mV of the 19 mV by which the old estimate fell
+short of the trimmed duty.
+
+The estimate leaves out how the switches' resistance moves with temperature, so the valley
+still drifts at the hot and cold corners. The table gives its range over the 20 counted
+periods. The 100 mA figures at ss_hot, ff_hot and ff_cold come from a copy of the deck that
+also prints each period, and the 60 mA figures were taken with dcm low, because the comparator
+as it is sets the latch at 60 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 mA, dcm high
+     - 100 mA after the trim (previous bench)
+     - 60 mA, forced PWM
+   * - tt
+     - 72.9 to 73.6 mA
+     - 75.9 mA
+     - 32.0 to 33.8 mA
+   * - ss_hot
+     - 69.4 to 77.8 mA
+     - 84.7 mA
+     -
+   * - ss_cold
+     - 66.6 mA (lowest)
+     -
+     - 26.6 to 27.4 mA
+   * - ff_hot
+     - 62.4 to 69.4 mA
+     - 72.4 mA
+     - 23.0 to 30.6 mA
+   * - ff_cold
+     - 78.3 to 88.4 mA
+     -
+     -
+
+The valley errs low at the hot corners, which only makes a false set more likely, and high by
+up to about 5 mA at ff_cold. At 60 mA and ff_hot it ends at 23.0 mA against about 32 mA in the
+steady state, 3 mA above the dcm_valley row's 20 mA. If a comparator with a scaled trip level
+sets the latch there, the start should be checked before the comparator is blamed.
+
 Failures and fixes
 ------------------
 
