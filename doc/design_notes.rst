@@ -337,10 +337,10 @@ processes' sums side by side, so the lightload bench's four processes count four
 
 We timed each change at tt with ``signoff sim signoff/vasseg.toml BENCH --corner tt --samples 0``
 (extracted blocks), before and after, while other work shared the machine. Wall times then
-move by up to about 1.5 times between two runs of the same deck, so we also give the number of
-time points that ngspice reports, which does not depend on the load. The lightload figures come
-from a scratch configuration whose bench runs ``python3 -m vasseg.lightload --codes 111 001``,
-because the four codes side by side would have taken more cores than we had.
+depend on the machine's load, so we also give the number of time points that ngspice reports,
+which does not. The lightload figures come from a scratch configuration whose bench runs
+``python3 -m vasseg.lightload --codes 111 001``, because we could not run four processes at
+once.
 
 .. list-table::
    :header-rows: 1
@@ -409,7 +409,8 @@ steps. The figure reads lower as the step grows, because its largest drive is a 
 
 A coarser step would have made the row's figure optimistic, so the bench keeps 10 ns. Note that
 even 10 ns reads about 1 mV low against 5 ns, which is small beside the row's 0.1 V of margin.
-The deadtime bench's 105 runs measure their third period at 0.5 ns and take about 10 s each, so
+The leakage bench's ``tran 5n 4u`` is held to 5 ns the same way, but its two runs take about
+6 s each. The deadtime bench's 105 runs measure their third period at 0.5 ns and take about 10 s each, so
 they were left alone. pfm already runs its trim at its window's 2 ns, because each trim run is a
 whole run that may become the measured one. zcd_pulse was not touched, and the model bench and
 pfm were not timed here, because each starts six processes at once.
