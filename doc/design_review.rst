@@ -284,3 +284,117 @@ efficiency accounting (pvin, avin and vddl counted, ibias drawn from avin, the c
 energy taken inside its ESR), device voltages at 4.2 V with sw from -0.8 to 5.0 V, Miller
 turn-on bumps of 0.1 to 0.2 V, ss_hot at 2.7 V as the worst case of the on-resistance row, and
 the driver current against 3 mA.
+
+Review of diode emulation as built
+----------------------------------
+
+The drawn comparator and the PFM benches were read net by net, and zcd_pulse and buck_dcm were
+run at tt and at mid loads outside CI. The plan's trip scaling, the current sense and the CPU
+budget were then checked by hand calculation against the amended plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - 60 mA, code 111, dcm high, tt, in CCM with a 36 mA valley. The trip level of -16 to
+       -28 mV was set to cancel the loop delay at code 001, but across the code-111 array
+       (about 0.27 ohm) it is about 60 mA, so lsoff set in every period and the body diode
+       took the current to zero. buck_dcm passed only because its one load, 100 mA, has a
+       76 mA valley.
+     - Serious
+     - The trip switch is seven identical unit devices grouped 1, 2 and 4, each group
+       gated by its enable and the armed enable, so the trip level scales as 1/n and the
+       trip current is the same at every code. The comparator's own threshold is kept
+       small against it.
+     - buck_dcm at 60 and 100 mA, code 111, at every corner (row dcm_false_trips), the
+       zcd_pulse rows at codes 001, 010 and 111, and the planted fault
+       ``tests/faults/zcd_trip_unscaled.patch`` on the code-111 row.
+   * - R16
+     - One PFM pulse at code 111. The sensed drop ramps at 0.09 mV/ns against 0.65 mV/ns at
+       code 001, so a comparator of finite gain and bandwidth turns the NMOS off later, by
+       4 to 8 mA.
+     - Serious
+     - The comparator's delay is budgeted at the slowest ramp as well as at the fastest.
+     - The zcd_pulse rows at codes 010 and 111 at every corner, the code-111 row of
+       ``signoff/vasseg_zcd.toml``, and the mismatch spreads at codes 010 and 111 at
+       ss_hot and ss_cold in ``doc/design_notes.rst``.
+   * - R17
+     - Auto high, 10 mA, tt. The hold closes 18 % of its error each period, so a
+       common-gate comparator drawing 1 uA through the held node leaves it about 1.2 V
+       below dp, and up is asserted at every load.
+     - Serious
+     - The held node and the taps see gates only. The time constant comes from a kit poly
+       resistor behind a minimum switch with a half-size dummy.
+     - ``benches/isense.sp`` in ``signoff/vasseg_isense.toml``, driven from a switching dp
+       through the real sampler (the held node's error after 20 periods). auto_hold on the
+       whole stage is part of the controller's work, not built yet.
+   * - R18
+     - The whole CI of the PFM work took 33 to 44 minutes on 8 cores, about 250 run-minutes
+       before side-by-side processes were counted, and buck_dcm re-trimmed forced PWM before
+       its 20 periods.
+     - Serious
+     - Runs that need only a state start from the computed steady state, trims may use a
+       coarser step than their window, and the budget is a measured table redone before
+       new rows land.
+     - ``make times`` in every whole run, and the bench-time table in ``README.md`` with
+       the whole CI time.
+
+Minor findings of the diode-emulation review and the bench audit
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - The smallest hysteresis margin of the selection is at the step from 001 to 010,
+       0.135·V* (5.1 mV at tt, 3.6 mV at ff_cold).
+     - The current sense's comparators are budgeted at 1 mV of offset one sigma.
+     - The trip-drop rows of ``signoff/vasseg_isense.toml`` at their corners.
+   * - auto_walk's 130 periods ended about five periods after its own arrival at 001, so
+       holding was never shown.
+     - auto_walk runs at least 125 + K + 2 periods after the hold-off.
+     - Covered by the controller's part, not built yet.
+   * - The hold had no defined start with auto low, and the counters could step on a hold
+       far from the drop.
+     - The sampler runs while auto is low. The counters wait about 30 periods after reset
+       release or auto rising.
+     - The sampler with auto low in ``benches/isense.sp``. The hold-off is covered by the
+       controller's part, not built yet.
+   * - A g5v0d10v5 inverter on vddl can't pull up while vddl is below the PMOS threshold.
+     - The reset is the polarity that its NMOS asserts (rst_n low while ok is low).
+     - Covered by the controller's part, not built yet.
+   * - The function rows' figure, the Vout error, is set by the trim, so it reads a few
+       thousandths of a percent whatever the on-resistance.
+     - None to the locked row. The rows still fail when the stage can't deliver, because a
+       trim that does not settle or a duty outside 0.2 to 0.95 fails the bench, and the
+       bench prints the duty.
+     - ``benches/buck_trim.inc`` (duty_pct and the trim's own failure).
+   * - The block benches loaded the phases and the unit's inputs with ideal capacitors, the
+       supervisor's bench drove lsoff from an ideal 0.2 ns source, and the comparator's and
+       the unit's configurations never reached -40 C.
+     - Each block bench loads its outputs with the next stage's input devices, lsoff comes
+       through a real source with real edges, and both configurations gain a cold corner.
+     - ``benches/dtg.sp``, ``benches/zcd.sp``, ``benches/unit_skew.sp``, ``benches/sup.sp``
+       and the cold corners of ``signoff/vasseg_zcd.toml`` and ``signoff/vasseg_unit.toml``.
+   * - zcd_pulse read unit 1's gate, which is off at code 010.
+     - The rows at other codes read a unit that the code enables.
+     - The zcd_pulse rows at codes 010 and 111.
+   * - The routing straps read about 30 mohm at ff_cold against the specification's
+       50 mohm.
+     - None. The strap table in ``doc/design_notes.rst`` records it.
+     - The strap table in ``doc/design_notes.rst``.
+   * - The kit's junction diodes store no charge, so the body-diode dead times carry no
+       reverse-recovery loss in any figure, and a capacitance-only extraction leaves the
+       unit's own metal resistance out of Rp + Rn.
+     - The datasheet states both, with a simple bound on the recovery loss from the longest
+       rise dead time.
+     - ``doc/datasheet.md``.
