@@ -3,6 +3,9 @@ Vasseg dead-time generator bench
 .param vdd=3.6 vlogic=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/vasseg_dtg.spice
+.include ../cells/vasseg_drv_p.spice
+.include ../cells/vasseg_drv_n.spice
+.include ../cells/vasseg_zcd.spice
 
 * supplies
 * The stand-in shifter has its own supply, so that Vavin carries the generator and ibias only.
@@ -18,10 +21,31 @@ Xshifter1_p pwm_mid pwm_in shifter_supply shifter_supply sky130_fd_pr__pfet_g5v0
 Xshifter2_n pwm_v pwm_mid 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xshifter2_p pwm_v pwm_mid shifter_supply shifter_supply sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* generator loaded by seven unit drivers and their wiring on each phase
+* generator loaded as in the stage, by seven units' drivers at code 111, the zero-cross
+* comparator's phase inputs and the stage's estimated 100 fF of bus wiring on each phase
+* The drivers and the comparator take a supply of their own, so that Vavin still carries the
+* generator alone. The comparator sits with dcm_v low, as in forced PWM.
 Xgenerator pwm_v ibias phase_p phase_nb avin 0 vasseg_dtg
-Cload_p phase_p 0 0.25p
-Cload_nb phase_nb 0 0.25p
+Vload load_supply 0 {vdd}
+Xdriver_p1 phase_p load_supply gate_p1 load_supply 0 vasseg_drv_p
+Xdriver_p2 phase_p load_supply gate_p2 load_supply 0 vasseg_drv_p
+Xdriver_p3 phase_p load_supply gate_p3 load_supply 0 vasseg_drv_p
+Xdriver_p4 phase_p load_supply gate_p4 load_supply 0 vasseg_drv_p
+Xdriver_p5 phase_p load_supply gate_p5 load_supply 0 vasseg_drv_p
+Xdriver_p6 phase_p load_supply gate_p6 load_supply 0 vasseg_drv_p
+Xdriver_p7 phase_p load_supply gate_p7 load_supply 0 vasseg_drv_p
+Xdriver_n1 phase_nb 0 gate_n1 load_supply 0 vasseg_drv_n
+Xdriver_n2 phase_nb 0 gate_n2 load_supply 0 vasseg_drv_n
+Xdriver_n3 phase_nb 0 gate_n3 load_supply 0 vasseg_drv_n
+Xdriver_n4 phase_nb 0 gate_n4 load_supply 0 vasseg_drv_n
+Xdriver_n5 phase_nb 0 gate_n5 load_supply 0 vasseg_drv_n
+Xdriver_n6 phase_nb 0 gate_n6 load_supply 0 vasseg_drv_n
+Xdriver_n7 phase_nb 0 gate_n7 load_supply 0 vasseg_drv_n
+Xcomparator 0 0 phase_p phase_nb 0 load_supply 0 0 0 comparator_bias sw_idle sw_idle lsoff_idle
++ load_supply 0 vasseg_zcd
+Rcomparator_bias comparator_bias 0 1meg
+Cwire_p phase_p 0 100f
+Cwire_nb phase_nb 0 100f
 
 .save v(pwm_v) v(phase_p) v(phase_nb) v(avin) i(Vavin)
 .tran 20p 1.8u

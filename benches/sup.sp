@@ -18,9 +18,13 @@ Vavin avin 0 pwl(0 0 10u {vdd})
 Vvddl vddl 0 pwl(0 0 15u 0 25u {vlogic} 30u {vlogic} 30.1u 0 35u 0 35.01u {vlogic})
 Vsupervisor avin avin_supervisor 0
 
-* lsoff as the zero-cross latch gives it, low through power-up, then one pulse for the
-* delay to the group-4 enb line
-Vlsoff lsoff 0 pwl(0 0 36u 0 36.0002u {vdd} 36.5u {vdd} 36.5002u 0)
+* lsoff from an inverter sized as the zero-cross comparator's output stage, low through
+* power-up, then one pulse for the delay to the group-4 enb line. Its input follows avin, so
+* that lsoff stays low while avin ramps, and carries the stage's 40 fF of lsoff wiring.
+Vlsoff_input avin lsoff_input pwl(0 0 36u 0 36.0002u {vdd} 36.5u {vdd} 36.5002u 0)
+Xlsoff_n lsoff lsoff_input 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xlsoff_p lsoff lsoff_input avin avin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Clsoff_wire lsoff 0 40f
 
 * bias as in the dead-time generator
 Ibias avin ibias 10u

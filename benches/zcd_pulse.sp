@@ -1,4 +1,4 @@
-Vasseg zero-cross turn-off in PFM pulses at code 001
+Vasseg zero-cross turn-off in PFM pulses, at code 001 unless a row sets the code
 .param vdd=3.6 vlogic=1.8
 .param code0=1 code1=0 code2=0 iload=1m vout_target=1.8
 .param period=2u duty=0.05 il0=0 vc0={vout_target}
@@ -23,10 +23,12 @@ Vasseg zero-cross turn-off in PFM pulses at code 001
 .csparam vdd={vdd}
 .csparam vout_target={vout_target}
 .csparam inductance={inductance}
+.csparam code0={code0}
+.csparam code1={code1}
 
 .control
 set num_threads=1
-save i(l1) v(xstage.xunit1.gate_n) v(xstage.lsoff)
+save i(l1) v(xstage.xunit1.gate_n) v(xstage.xunit2.gate_n) v(xstage.xunit4.gate_n) v(xstage.lsoff)
 
 * Pulses for a 40 mA peak
 * Three pulses are run and the third is measured, so that the latch and the comparator start
@@ -46,8 +48,17 @@ alterparam dcm = 1
 reset
 tran 0.1n $&t_stop 0 0.2n uic
 
-* Turn-off in the third NMOS interval, and the current as the third pulse starts
-meas tran t_off when v(xstage.xunit1.gate_n)=0.5 fall=1 td=$&t_third
+* Turn-off in the third NMOS interval, read on a unit that the code enables, and the current
+* as the third pulse starts
+if code0 > 0.5
+  meas tran t_off when v(xstage.xunit1.gate_n)=0.5 fall=1 td=$&t_third
+else
+  if code1 > 0.5
+    meas tran t_off when v(xstage.xunit2.gate_n)=0.5 fall=1 td=$&t_third
+  else
+    meas tran t_off when v(xstage.xunit4.gate_n)=0.5 fall=1 td=$&t_third
+  end
+end
 meas tran i_off find i(l1) at=$&t_off
 meas tran i_start find i(l1) at=$&t_third_start
 let i_off_ma = 1000*i_off

@@ -14,7 +14,8 @@ xdtg pwm_v ibias phase_p phase_nb avin vss vasseg_dtg
 xsup en_ls0 en_ls1 en_ls2 lsoff ibias en_0 en_1 en_2 enb_0 enb_1 enb_2 vddl avin vss vasseg_sup
 
 * Zero-cross comparator, sensing the NMOS array's drain against its own vss
-xzcd dn vss phase_p phase_nb dcm_v ibias sw vout lsoff avin vss vasseg_zcd
+* Its trip units follow the group enables, so that its trip current is the same at every code.
+xzcd dn vss phase_p phase_nb dcm_v dcm_vb en_0 en_1 en_2 ibias sw vout lsoff avin vss vasseg_zcd
 
 * Group 1
 xunit1 phase_p phase_nb en_0 enb_0 dp dn pvin avin vss vasseg_unit

@@ -1,6 +1,6 @@
 * Zero-cross comparator, its latch and the anti-ring switch
 
-.subckt vasseg_zcd sense sense_ref phase_p phase_nb dcm_v ibias sw vout lsoff avin vss
+.subckt vasseg_zcd sense sense_ref phase_p phase_nb dcm_v dcm_vb en0 en1 en2 ibias sw vout lsoff avin vss
 
 * phase inverters
 Xphase_n_n phase_n phase_nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives three gates
@@ -15,8 +15,33 @@ Xenable_nc enable_stack2 dcm_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf
 Xenable_pa enable_b phase_n avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ disable edge not critical
 Xenable_pb enable_b lsoff_b avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as enable_pa
 Xenable_pc enable_b dcm_v avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as enable_pa
-Xenable_n enable enable_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ seven switch gates
+Xenable_n enable enable_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gates and the three group gates
 Xenable_p enable enable_b avin avin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x the NMOS
+
+* group gates, enable and en0..en2
+* Each group's trip and hold units take a NAND and an inverter rather than a switch in
+* series, so that every unit is one triode device with its gate at avin, as the power array's
+* NMOS are, and a series switch adds no resistance that would not scale with the code.
+Xgroup0_na group0_b enable group0_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of two, 2x the inverter's NMOS
+Xgroup0_nb group0_stack en0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as group0_na
+Xgroup0_pa group0_b enable avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off edge not critical
+Xgroup0_pb group0_b en0 avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as group0_pa
+Xgroup0_n trip_gate0 group0_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ up to four trip and four hold gates, about 40 fF
+Xgroup0_p trip_gate0 group0_b avin avin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x the NMOS
+
+Xgroup1_na group1_b enable group1_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as group0_na
+Xgroup1_nb group1_stack en1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as group0_na
+Xgroup1_pa group1_b enable avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as group0_pa
+Xgroup1_pb group1_b en1 avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as group0_pa
+Xgroup1_n trip_gate1 group1_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as group0_n, so the three groups switch alike
+Xgroup1_p trip_gate1 group1_b avin avin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x the NMOS
+
+Xgroup2_na group2_b enable group2_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as group0_na
+Xgroup2_nb group2_stack en2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as group0_na
+Xgroup2_pa group2_b enable avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as group0_pa
+Xgroup2_pb group2_b en2 avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as group0_pa
+Xgroup2_n trip_gate2 group2_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as group0_n, so the three groups switch alike
+Xgroup2_p trip_gate2 group2_b avin avin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x the NMOS
 
 * blanking
 * A starved ramp as in vasseg_dtg, reset while phase_nb is high. Blanked rises about 10 ns
@@ -48,31 +73,48 @@ Xload_sense common_gate bias_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf
 Xload_ref out1 bias_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as load_sense
 * common_gate starts at avin, so the sense side discharges it in about a nanosecond. Starting
 * low, it would need 40 ns from the load.
-* The preset takes its supply through preset_dcm, which dcm_v low opens. Otherwise, in forced
+* The preset takes its supply through preset_dcm, which dcm_vb high opens. Otherwise, in forced
 * PWM, the preset holds input_sense on and trip conducts once dn goes below vss in the dead
 * time (gate at 0 V), about 24 uA from avin into dn. A common_gate left floating only errs
 * toward a late trip.
-Xdcm_b_n dcm_b dcm_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one gate
-Xdcm_b_p dcm_b dcm_v avin avin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x the NMOS
-Xpreset_dcm preset_source dcm_b avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x the preset, so the preset still sets the rate
+Xpreset_dcm preset_source dcm_vb avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x the preset, so the preset still sets the rate
 Xcommon_gate_preset common_gate enable preset_source avin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only
 Xcascode_sense common_gate ibias drain_sense vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate on ibias, about 0.3 V across the input
 Xcascode_ref out1 ibias drain_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as cascode_sense
 Xinput_sense_a drain_sense common_gate source_sense vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1.5 nf=2 ad=2.1 as=4.35 pd=15.56 ps=31.16 $ 45 um2 a side, 1.2 mV offset
-Xinput_ref_a drain_ref common_gate source_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1.5 nf=2 ad=2.1 as=4.35 pd=15.56 ps=31.16 $ common centroid with input_sense
-Xinput_ref_b drain_ref common_gate source_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1.5 nf=2 ad=2.1 as=4.35 pd=15.56 ps=31.16 $ same as input_ref_a
+Xinput_ref_a drain_ref common_gate source_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=13.35 l=1.5 nf=2 ad=1.869 as=3.872 pd=13.91 ps=27.86 $ 0.89 of input_sense, see below, common centroid with it
+Xinput_ref_b drain_ref common_gate source_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=13.35 l=1.5 nf=2 ad=1.869 as=3.872 pd=13.91 ps=27.86 $ same as input_ref_a
 Xinput_sense_b drain_sense common_gate source_sense vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1.5 nf=2 ad=2.1 as=4.35 pd=15.56 ps=31.16 $ same as input_sense_a
-* trip and hold are 5 V NMOS in triode with their gates near avin, like the power array, so
-* the resistive part of the trip level follows Rn. Both cut the pair while off. trip sets
-* how far the level sits below zero, so that the extracted loop, latest at ss_hot, turns the
-* NMOS off near zero current with room for mismatch on both sides.
-Xtrip source_sense enable sense vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.75 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2.7 kohm, most of the -16 mV trip level at tt
-Xhold source_ref enable sense_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 200 ohm
+* trip and hold
+* Both are split into seven units, grouped 1, 2 and 4 like the power array, and each group
+* conducts only while the comparator is armed and its segments are enabled. The sense side's
+* resistance is then R_trip,u/n and the trip level I_b*(R_trip,u - 0.89*R_hold,u)/n, so the
+* trip current is the same at every code. Both are 5 V NMOS in triode with their gates at
+* avin, like the power array, so the trip current follows Rn over the corners. Both cut the
+* pair while off.
+Xtrip1 source_sense trip_gate0 sense vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 4.4 kohm, 17 mV at 4.5 uA at tt, so that the loop delay ends near zero current
+Xtrip2 source_sense trip_gate1 sense vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, same as trip1
+Xtrip3 source_sense trip_gate1 sense vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, same as trip1
+Xtrip4 source_sense trip_gate2 sense vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, same as trip1
+Xtrip5 source_sense trip_gate2 sense vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, same as trip1
+Xtrip6 source_sense trip_gate2 sense vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, same as trip1
+Xtrip7 source_sense trip_gate2 sense vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, same as trip1
+Xhold1 source_ref trip_gate0 sense_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 400 ohm, a tenth of trip1, scaled with it so that the level stays 1/n
+Xhold2 source_ref trip_gate1 sense_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, same as hold1
+Xhold3 source_ref trip_gate1 sense_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, same as hold1
+Xhold4 source_ref trip_gate2 sense_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, same as hold1
+Xhold5 source_ref trip_gate2 sense_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, same as hold1
+Xhold6 source_ref trip_gate2 sense_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, same as hold1
+Xhold7 source_ref trip_gate2 sense_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, same as hold1
 
 * current comparison
 * out1 carries the excess of load_ref over input_ref into a diode, so it never rails while
 * the comparator waits. excess_mirror takes 4x that excess against threshold, so out2 rises
-* when the excess falls under a quarter of threshold's current.
+* when the excess falls under a quarter of threshold's current, near 0.85 of the bias in
+* input_ref. input_ref is 0.89 of input_sense in width, so that the two have about the same
+* gate-source voltage where the latch sets, and the comparator adds almost nothing of its own
+* to the trip level. With equal widths it added about 5 mV at tt, 20 mA at code 111. The last
+* 0.04 was found by simulation, and it also covers the lag of the slow ramp in benches/zcd.sp.
 Xexcess out1 out1 excess_source vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the mirror
 Xexcess_switch excess_source enable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps out1 up while off
 * out1 is held up through the blanking, because common_gate starts at avin and the reference

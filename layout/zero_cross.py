@@ -11,19 +11,26 @@ from drawing import (
 
 SCHEMATIC = os.path.join(ROOT, "cells", "vasseg_zcd.spice")
 
-# Left to right in each row: phase and enable logic, blanking, bias, the input pair drawn
-# common-centroid between two dummies, the current comparison, the latch, and the anti-ring
-# switch at the right end beside the sw and vout ports.
-NMOS = ["phase_n_n", "phase_pb_n", "dcm_b_n", "enable_na", "enable_nb", "enable_nc",
-        "enable_n", "blank_down", "blank_starve", "blank_load", "blanked_n", "blanked_b_n",
+# Left to right in each row: phase, enable and group logic, blanking, bias, the input pair drawn
+# common-centroid between two dummies, the seven trip and seven hold units side by side, the
+# current comparison, the latch, and the anti-ring switch at the right end beside the sw and
+# vout ports.
+NMOS = ["phase_n_n", "phase_pb_n", "enable_na", "enable_nb", "enable_nc", "enable_n",
+        "group0_na", "group0_nb", "group0_n", "group1_na", "group1_nb", "group1_n",
+        "group2_na", "group2_nb", "group2_n",
+        "blank_down", "blank_starve", "blank_load", "blanked_n", "blanked_b_n",
         "bias_mirror", "bias_switch",
         "dummy", "input_sense_a", "input_ref_a", "input_ref_b", "input_sense_b", "dummy",
-        "cascode_sense", "cascode_ref", "trip", "hold",
+        "cascode_sense", "cascode_ref",
+        "trip1", "trip2", "trip3", "trip4", "trip5", "trip6", "trip7",
+        "hold1", "hold2", "hold3", "hold4", "hold5", "hold6", "hold7",
         "excess", "excess_switch", "out1_preset", "excess_mirror", "out2_reset", "out2_blank",
         "set_trip", "set_blank", "set_dcm", "set_phase", "clear", "latch_n", "latch_b_n",
         "lsoff_b_n", "lsoff_n", "ring_nor_na", "ring_nor_nb", "ring_inv_n", "ring_switch_n"]
-PMOS = ["phase_n_p", "phase_pb_p", "dcm_b_p", "enable_pa", "enable_pb", "enable_pc",
-        "enable_p", "blank_up", "blanked_p", "blanked_b_p", "bias_diode",
+PMOS = ["phase_n_p", "phase_pb_p", "enable_pa", "enable_pb", "enable_pc", "enable_p",
+        "group0_pa", "group0_pb", "group0_p", "group1_pa", "group1_pb", "group1_p",
+        "group2_pa", "group2_pb", "group2_p",
+        "blank_up", "blanked_p", "blanked_b_p", "bias_diode",
         "load_sense", "preset_dcm", "common_gate_preset", "load_ref", "threshold",
         "latch_p", "latch_b_p", "lsoff_b_p", "lsoff_p",
         "ring_nor_pa", "ring_nor_pb", "ring_inv_p", "ring_switch_p"]
@@ -36,7 +43,8 @@ PARTNER = {"load_ref": "excess", "threshold": "excess_mirror", "latch_p": "latch
 # drops it as a shorted device.
 DUMMY = ("vss", "vss", "vss", 7.5, 1.5, 1)
 
-PORTS = ["sense", "sense_ref", "phase_p", "phase_nb", "dcm_v", "ibias", "sw", "vout", "lsoff"]
+PORTS = ["sense", "sense_ref", "phase_p", "phase_nb", "dcm_v", "dcm_vb", "en0", "en1", "en2", "ibias",
+         "sw", "vout", "lsoff"]
 
 # Room between two nets on one track line, pads included
 TRACK_GAP = 1.0
@@ -135,7 +143,8 @@ def draw():
 
     # Ports
     for net in PORTS:
-        port_label(cell, *nrow.track_box(net), net, "m2")
+        row = nrow if net in nrow.track_x else prow
+        port_label(cell, *row.track_box(net), net, "m2")
     port_label(cell, *rail, "avin", "m1")
     port_label(cell, *nrow.segments[0]["rail_box"], "vss", "m1")
     hvi_over(cell)
