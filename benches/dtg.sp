@@ -21,10 +21,10 @@ Xshifter1_p pwm_mid pwm_in shifter_supply shifter_supply sky130_fd_pr__pfet_g5v0
 Xshifter2_n pwm_v pwm_mid 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xshifter2_p pwm_v pwm_mid shifter_supply shifter_supply sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* generator loaded as in the stage, by seven units' drivers at code 111, the zero-cross
-* comparator's phase inputs and the stage's estimated 100 fF of bus wiring on each phase
-* The drivers and the comparator take a supply of their own, so that Vavin still carries the
-* generator alone. The comparator sits with dcm_v low, as in forced PWM.
+* Generator loaded as in the stage at code 111, by seven units' drivers, the zero-cross
+* comparator and 100 fF of estimated bus wiring on each phase. The drivers and the comparator
+* take a supply of their own, so that Vavin still carries the generator alone. The comparator
+* sits in forced PWM with dcm_v low, and shares ibias as it does in the stage.
 Xgenerator pwm_v ibias phase_p phase_nb avin 0 vasseg_dtg
 Vload load_supply 0 {vdd}
 Xdriver_p1 phase_p load_supply gate_p1 load_supply 0 vasseg_drv_p
@@ -41,9 +41,8 @@ Xdriver_n4 phase_nb 0 gate_n4 load_supply 0 vasseg_drv_n
 Xdriver_n5 phase_nb 0 gate_n5 load_supply 0 vasseg_drv_n
 Xdriver_n6 phase_nb 0 gate_n6 load_supply 0 vasseg_drv_n
 Xdriver_n7 phase_nb 0 gate_n7 load_supply 0 vasseg_drv_n
-Xcomparator 0 0 phase_p phase_nb 0 load_supply 0 0 0 comparator_bias sw_idle sw_idle lsoff_idle
-+ load_supply 0 vasseg_zcd
-Rcomparator_bias comparator_bias 0 1meg
+Xcomparator 0 0 phase_p phase_nb 0 load_supply load_supply load_supply load_supply ibias 0 0
++ lsoff_idle load_supply 0 vasseg_zcd
 Cwire_p phase_p 0 100f
 Cwire_nb phase_nb 0 100f
 

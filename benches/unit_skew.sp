@@ -25,10 +25,11 @@ xbuffer_p_1n buffer_p source_p 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 a
 xbuffer_p_2p phase_p buffer_p buffer buffer sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
 xbuffer_p_2n phase_p buffer_p 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
 
-* Six more units' drivers, the zero-cross comparator's phase inputs and the stage's estimated
-* 100 fF of bus wiring, so that the phases see the load of a full stage at code 111. The drivers
-* stand alone rather than as units: in an extracted netlist each of a unit's 449 fingers is a
-* device. The comparator sits with dcm_v low, as in forced PWM.
+* Six more units' drivers, the zero-cross comparator and 100 fF of estimated bus wiring, so
+* that the phases see the load of a full stage at code 111. The drivers stand alone rather
+* than as units, because in an extracted netlist each of a unit's 449 fingers is a device.
+* The comparator sits in forced PWM with dcm_v low, where its bias takes no part, so ibias is
+* tied to vss.
 xdriver_p2 phase_p avin gate_p2 avin 0 vasseg_drv_p
 xdriver_p3 phase_p avin gate_p3 avin 0 vasseg_drv_p
 xdriver_p4 phase_p avin gate_p4 avin 0 vasseg_drv_p
@@ -41,9 +42,7 @@ xdriver_n4 phase_nb 0 gate_n4 avin 0 vasseg_drv_n
 xdriver_n5 phase_nb 0 gate_n5 avin 0 vasseg_drv_n
 xdriver_n6 phase_nb 0 gate_n6 avin 0 vasseg_drv_n
 xdriver_n7 phase_nb 0 gate_n7 avin 0 vasseg_drv_n
-xcomparator 0 0 phase_p phase_nb 0 avin 0 0 0 comparator_bias sw_idle sw_idle lsoff_idle avin 0
-+ vasseg_zcd
-rcomparator_bias comparator_bias 0 1meg
+xcomparator 0 0 phase_p phase_nb 0 avin avin avin avin 0 0 0 lsoff_idle avin 0 vasseg_zcd
 cwire_nb phase_nb 0 100f
 cwire_p phase_p 0 100f
 
