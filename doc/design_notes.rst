@@ -668,6 +668,147 @@ Block bench voided at every corner but tt
    temperature. The line is gone. ngspice's default is 27 C, so the tt figures of the bench
    and of ``make crossings`` are unchanged.
 
+Block benches with their real loads
+-----------------------------------
+
+The block benches of the generator, the unit and the supervisor now load each block with the
+stage's next stage, as instances, where they used ideal capacitors or an ideal source before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Load before
+     - Load now
+   * - ``benches/dtg.sp``
+     - 0.25 pF on each phase
+     - Seven ``vasseg_drv_p`` and seven ``vasseg_drv_n`` enabled as at code 111, the
+       zero-cross comparator's phase inputs and 100 fF of bus wiring on each phase
+   * - ``benches/unit_skew.sp``
+     - 180 fF on each phase for the six other units
+     - Six more drivers of each kind, the comparator's phase inputs and 100 fF of bus wiring
+   * - ``benches/sup.sp``
+     - lsoff from an ideal source with 0.2 ns edges
+     - lsoff from an inverter sized as the comparator's output stage, with 40 fF of wiring
+
+In both phase benches the comparator sits in forced PWM with dcm_v low and its group enables
+high. In ``dtg.sp`` it shares ibias with the generator, and the drivers and the comparator take
+a supply of their own, so that the idle current row still reads the generator alone. The loads
+are schematics, and the block under test is extracted.
+
+The specification's temperature range is -40 to 125 C. ``signoff/vasseg_unit.toml`` now has
+ss_cold and ff_cold, so it holds the specification's five corners and the sf crossing.
+``signoff/vasseg_dtg.toml`` already had ff_cold, and ``signoff/vasseg_sup.toml`` fs_cold and
+ss_cold_low_vin, so neither changed.
+
+Figures
+~~~~~~~
+
+The "now" figures come from ``signoff run`` of ``signoff/vasseg_dtg.toml``,
+``signoff/vasseg_sup.toml`` and ``signoff/vasseg_unit.toml`` on the benches of commit 8acb279,
+each a whole run outside CI without mismatch. Every row of the three passed. The "before"
+figures come from ``signoff sim`` of the same bench at every corner, on a scratch configuration
+under ``build/`` whose deck is the bench as it stood at 363c87e. Both are on the extracted
+blocks. The idle current rows moved by at most 0.002 uA and the supervisor's two ok rows by at
+most 1.3 mV, so only the timing rows are listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Before (ns)
+     - Now (ns)
+   * - dtg gap_rise
+     - tt
+     - 2.761
+     - 2.795
+   * -
+     - ff_cold
+     - 2.390
+     - 2.437
+   * -
+     - ff_hot
+     - 3.013
+     - 3.042
+   * -
+     - sf_hot
+     - 3.255
+     - 3.283
+   * - dtg gap_fall
+     - tt
+     - 3.160
+     - 3.191
+   * -
+     - ff_cold
+     - 2.718
+     - 2.743
+   * -
+     - ff_hot
+     - 3.572
+     - 3.630
+   * -
+     - sf_hot
+     - 3.807
+     - 3.860
+   * - unit driver_skew
+     - tt
+     - 0.084
+     - 0.091
+   * -
+     - ss_hot
+     - 0.072
+     - 0.073
+   * -
+     - ff_hot
+     - 0.113
+     - 0.119
+   * -
+     - ss_cold
+     - 0.089
+     - 0.093
+   * -
+     - ff_cold
+     - 0.034
+     - 0.035
+   * -
+     - sf_cross
+     - 0.123
+     - 0.129
+   * - sup lsoff_delay
+     - tt
+     - 0.72
+     - 0.77
+   * -
+     - ss_hot
+     - 1.19
+     - 1.31
+   * -
+     - ff_hot
+     - 0.70
+     - 0.74
+   * -
+     - fs_cold
+     - 0.55
+     - 0.58
+   * -
+     - ss_cold_low_vin
+     - 0.92
+     - 1.00
+
+Each phase now carries more than the capacitor that stood in for it, because seven driver
+inputs of about 30 fF each, the comparator's inputs and the wiring add up to more than
+0.25 pF. So the generator's gaps grow by 0.025 to 0.058 ns, and its delay from pwm_v to
+phase_p by 0.075 to 0.085 ns. The skew grows by 0.0004 to 0.0062 ns. Both phases are loaded
+alike, so each driver of the unit sees about the same slower edge. For lsoff_delay, the
+inverter's edge into the supervisor is slower than the ideal one, so the enb line crosses
+avin/2 later after lsoff does. The most it adds is 0.12 ns at ss_hot, which leaves 1.31 ns
+against the 3 ns share. Note that the bench reads lsoff_delay only to 10 ps, because ngspice
+keeps each measure to seven digits, and at 36 us that is 10 ps.
+
+The crossings of ``make crossings`` in ``doc/crossings.rst`` were made with the earlier
+``dtg.sp`` and ``sup.sp`` and were not run again.
+
 Switch-node leakage at 125 C
 ----------------------------
 
