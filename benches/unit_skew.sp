@@ -28,8 +28,8 @@ xbuffer_p_2n phase_p buffer_p 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=5 a
 * Six more units' drivers, the zero-cross comparator and 100 fF of estimated bus wiring, so
 * that the phases see the load of a full stage at code 111. The drivers stand alone rather
 * than as units, because in an extracted netlist each of a unit's 449 fingers is a device.
-* The comparator sits in forced PWM with dcm_v low, where its bias takes no part, so ibias is
-* tied to vss.
+* The comparator sits in forced PWM with dcm_v low. Its phase inputs are plain gates that do
+* not depend on its bias, so ibias is tied to vss.
 xdriver_p2 phase_p avin gate_p2 avin 0 vasseg_drv_p
 xdriver_p3 phase_p avin gate_p3 avin 0 vasseg_drv_p
 xdriver_p4 phase_p avin gate_p4 avin 0 vasseg_drv_p
