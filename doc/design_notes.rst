@@ -801,9 +801,9 @@ inputs of about 30 fF each, the comparator's inputs and the wiring add up to mor
 0.25 pF. So the generator's gaps grow by 0.025 to 0.058 ns, and its delay from pwm_v to
 phase_p by 0.075 to 0.085 ns. The skew grows by 0.0004 to 0.0062 ns. Both phases are loaded
 alike, so each driver of the unit sees about the same slower edge. For lsoff_delay, the
-inverter's edge into the supervisor is slower than the ideal one, so the enb line crosses
-avin/2 later after lsoff does. The most it adds is 0.12 ns at ss_hot, which leaves 1.31 ns
-against the 3 ns share. Note that the bench reads lsoff_delay only to 10 ps, because ngspice
+inverter's edge is slower than the ideal 0.2 ns one, and the supervisor's first gate takes
+longer to switch on it. The most it adds is 0.12 ns at ss_hot, which leaves 1.31 ns against
+the 3 ns share. Note that the bench reads lsoff_delay only to 10 ps, because ngspice
 keeps each measure to seven digits, and at 36 us that is 10 ps.
 
 The crossings of ``make crossings`` in ``doc/crossings.rst`` were made with the earlier
