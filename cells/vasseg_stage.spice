@@ -59,6 +59,7 @@ cwire_pwm_v pwm_v vss 20f
 * Diode-emulation lines between the shifters, the comparator beside the NMOS array and the
 * supervisor, each about 300 um of metal 2
 cwire_dcm_v dcm_v vss 40f
+cwire_dcm_vb dcm_vb vss 40f
 cwire_lsoff lsoff vss 40f
 * The comparator's sense pair runs a few tens of um from the array to its inputs.
 cwire_sense dn vss 10f
