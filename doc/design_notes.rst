@@ -781,8 +781,8 @@ common_gate is pulled to avin while off with dcm high, because the sense side th
 it in about a nanosecond, and out1 is held near avin less a threshold through the blanking, so that the
 start reads as not tripped. The blanking ramp from ibias (10.5 to 13.4 ns after phase_nb falls)
 covers the start of the bias. The trip level is set by the 15 % threshold and by the
-resistance of the switch ``trip`` in the sense path, a 5 V NMOS in triode that follows Rn over
-the corners. The gate on ibias is the 5.4 um2 mirror, the blanking ramp's 4.2 um2 and the cascodes' 4 um2,
+resistance of the trip switch in the sense path, 5 V NMOS in triode that follow Rn over the
+corners and scale with the code, as the next section describes. The gate on ibias is the 5.4 um2 mirror, the blanking ramp's 4.2 um2 and the cascodes' 4 um2,
 less than the previous cell's.
 
 The armed current is about 15 to 23 uA on the schematic, against the plan's 5 uA, which gave
@@ -792,64 +792,178 @@ once every 4.2 us, so 25 uA at 3.6 V costs 4.5 uW, within the 5 uW that the loss
 allows for the comparator. The delay row stays at 6 ns, which is the comparator's share of the
 10 ns loop.
 
-Figures
-~~~~~~~
+Trip current at every code
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/zcd.sp`` drives three copies from the real generator: one turns a unit's NMOS off in
-three 40 mA pulses through a stand-in for the supervisor's lsoff path, one sees a slow ramp of
-sense for the trip level, and one loses dcm_v between two NMOS intervals. The drawn cell passes
-DRC and LVS, and ``signoff run signoff/vasseg_zcd.toml`` gives on the extracted cell, as it is
-sized now (run outside CI, in ``build/signoff/vasseg_zcd``):
+The comparator reads the current as the drop across the NMOS array, whose resistance falls as
+1/n with the code. With a single trip switch the trip level was fixed in volts, so the level
+that cancels the loop delay at code 001 was a current of about 60 mA at code 111. At 60 mA,
+code 111 and dcm high, ``buck_dcm`` set lsoff in 20 of 20 periods at tt and ff_hot and in 14
+at ss_hot, and the body diode then took the current to zero (extracted, ``signoff sim`` at each
+corner on the previous cell).
+
+The trip and hold switches are now seven units each, grouped 1, 2 and 4 as the power array is.
+A group's units conduct while the comparator is armed and the group's enable from
+``vasseg_sup`` is high. en_0 to en_2 are the pins' code and ok, whatever lsoff does, so they do
+not move inside the NMOS interval. Each group's gate line is a NAND of ``enable`` and the
+group's enable followed by an inverter, so that every unit is one triode NMOS with its gate at
+avin, like the array's NMOS. We did not put a switch in series with each unit, because its
+resistance would not scale with the code. With n units on, the sense side's resistance is
+R_trip,u/n, the trip level scales as 1/n, and the trip current stays the same at every code
+and follows Rn over the corners. ``dcm_vb`` for the preset now comes from the stage's dcm
+shifter, which makes it anyway, instead of an inverter of the comparator's own.
+
+The part of the level that the comparator sets by itself does not scale, and at code 111 each
+millivolt of it is about 4 mA. input_ref is therefore 0.89 of input_sense in width, so that the
+two inputs have nearly the same gate-source voltage where the latch sets. The slow ramp of
+``benches/zcd.sp`` reads the level at codes 001 and 111, and if we write it as R/n + T, the two
+readings give both parts. For example at tt, -17.62 mV at 001 and -2.19 mV at 111 give
+R = -18.0 mV and T = +0.38 mV, which is about 1.5 mA at code 111. On the extracted cell
+(``signoff run signoff/vasseg_zcd.toml``, outside CI, before the attempts below):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Trip level (mV)
-     - Delay (ns)
-     - Current at NMOS turn-off (mA)
+     - Level at 001 (mV)
+     - Level at 111 (mV)
+     - Resistive part R (mV)
+     - Own threshold T (mV)
+   * - tt
+     - -17.62
+     - -2.19
+     - -18.00
+     - +0.38
+   * - ss_hot
+     - -34.93
+     - -4.85
+     - -35.09
+     - +0.16
+   * - ff_hot
+     - -22.46
+     - -3.48
+     - -22.15
+     - -0.32
+   * - ff_cold
+     - -15.93
+     - -1.94
+     - -16.31
+     - +0.39
+   * - sf_hot
+     - -23.39
+     - -3.71
+     - -22.97
+     - -0.43
+
+The own threshold stays within 0.43 mV, under 2.5 % of the resistive part, at every corner run.
+The comparator's delay does not grow on the slower ramp of code 111 either. In the same run it
+was 0.4 to 3.3 ns shorter at code 111 than at code 001 at each corner. We have not traced why.
+
+Figures
+~~~~~~~
+
+``benches/zcd.sp`` drives five copies from the real generator. Two turn the NMOS of seven units
+off in three 40 mA pulses, at codes 001 and 111, each with its own generator and supervisor
+loaded by the units' drivers. Two see a slow ramp of sense for the trip level at the same two
+codes, and one loses dcm_v between two NMOS intervals. The drawn cell passes DRC and LVS, and
+``signoff run signoff/vasseg_zcd.toml`` gives on the extracted cell (outside CI, in
+``build/signoff/vasseg_zcd``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Turn-off current, 001 / 111 (mA)
+     - Delay, 001 / 111 (ns)
      - Armed current (uA)
      - Idle current (uA)
    * - tt
-     - -16.3
-     - 18.9
-     - +0.20
-     - 19.7
-     - 0.043
+     - +0.12 / +0.15
+     - 20.5 / 17.3
+     - 21.9
+     - 0.049
    * - ss_hot
-     - -28.0
-     - 22.1
-     - -1.64
-     - 15.2
-     - 0.101
+     - -1.07 / -1.41
+     - 24.9 / 24.4
+     - 15.7
+     - 0.107
    * - ff_hot
-     - -20.5
-     - 21.1
-     - -0.23
-     - 25.8
-     - 0.081
+     - -0.39 / +0.80
+     - 23.3 / 21.9
+     - 29.9
+     - 0.097
+   * - ff_cold
+     - +0.81 / +0.76
+     - 17.4 / 14.1
+     - 16.5
+     - 0.027
    * - sf_hot
-     - -21.1
-     - 20.9
-     - +0.02
-     - 26.1
-     - 0.109
+     - -0.04 / +1.37
+     - 23.2 / 21.9
+     - 30.1
+     - 0.133
 
-The current at turn-off passes at all four corners. The delay, the armed current at ff_hot and
-sf_hot and the idle current at ss_hot and sf_hot still miss and stand in ``signoff/pending``.
-The trip level sits 16 to 28 mV below zero, so that the loop's delay ends near zero current.
-The extracted cell is slower than its schematic, mostly from about 20 fF of wiring on each of
-out1 and out2. Why the extracted armed current at ff_hot is higher than the schematic's was not
-traced. The idle current is probably the subthreshold current of the loads on ``bias_p`` near
-the end of a gap.
+Both turn-off rows pass at every corner. The delay at every corner, the armed current at ff_hot
+and sf_hot and the idle current at ss_hot and sf_hot miss and stand in ``signoff/pending``. The
+previous cell, with one trip switch, gave 25.8 and 26.1 uA armed at ff_hot and sf_hot and
+0.109 uA idle at sf_hot in CI e46c1e5. The next section traces both currents.
 
-In the stage, on the extracted comparator (``signoff sim signoff/vasseg.toml zcd_pulse``,
-outside CI), the current at turn-off is +0.04 mA at tt, -1.89 mA at ss_hot, +0.58 mA at
-ss_cold, -0.34 mA at ff_hot and +0.14 mA at ff_cold. Over 20 mismatch samples it spans -2.97 to
--1.09 mA at ss_hot (0.50 mA one sigma) and -1.73 to +2.45 mA at ss_cold (1.12 mA one sigma).
-``buck_dcm`` gave no set of lsoff in 20 periods at 100 mA at tt, ss_hot and ff_hot, with
-valleys of 75.9, 84.7 and 72.4 mA, and ``pfm`` at tt gave 91.27 % at 1 mA. The figures of the
-whole run are in the README.
+In the stage, on the extracted comparator, ``signoff sim signoff/vasseg.toml zcd_pulse
+--samples 0`` at each corner gives the current at turn-off in the third PFM pulse. The unit
+whose gate is read is one that the code enables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 001 (mA)
+     - Code 010 (mA)
+     - Code 111 (mA)
+   * - tt
+     - +0.29
+     - -0.14
+     - +0.21
+   * - ss_hot
+     - -0.78
+     - -0.92
+     - -1.21
+   * - ff_cold
+     - +0.68
+     - +0.29
+     - +0.69
+
+``buck_dcm`` at code 111 with dcm high, from the computed steady state (``signoff sim
+signoff/vasseg.toml buck_dcm --samples 0`` at each corner, extracted blocks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sets at 60 mA
+     - Valley at 60 mA
+     - Sets at 100 mA
+     - Valley at 100 mA
+   * - tt
+     - 0
+     - 31.5 mA
+     - 0
+     - 72.8 mA
+   * - ss_hot
+     - 0
+     - 35.4 mA
+     - 0
+     - 69.4 mA
+   * - ff_hot
+     - 0
+     - 22.5 mA
+     - 0
+     - 62.2 mA
+
+The planted fault ``tests/faults/zcd_trip_unscaled.patch`` ties the comparator's en1 and en2
+to vss, so that only group 1's units can conduct. On a patched copy, zcd_pulse at tt gave
++18.5 mA at code 111, where the NMOS interval ended after 58 ns instead of 106 ns, so
+zcd_current_111 fails. At code 010 no unit conducts, the latch never sets, and the measure finds
+no turn-off.
 
 Earlier attempts
 ~~~~~~~~~~~~~~~~
