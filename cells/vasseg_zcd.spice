@@ -45,7 +45,9 @@ Xgroup2_p trip_gate2 group2_b avin avin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 n
 
 * blanking
 * A starved ramp as in vasseg_dtg, reset while phase_nb is high. Blanked rises about 10 ns
-* after phase_nb falls at 2.7 V and 13 ns at 4.2 V, since the ramp starts at avin.
+* after phase_nb falls at 2.7 V and 13 ns at 4.2 V, since the ramp starts at avin. Extracted
+* at sf_hot it rose after about 32 ns, inside the window where the armed current is read.
+* A faster ramp ended the blanking before the bias had settled at ss_hot.
 Xblank_up blank_ramp phase_n avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset
 Xblank_down blank_ramp phase_n blank_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
 Xblank_starve blank_tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=3 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ a third of the bias diode, 3.5 uA

@@ -466,6 +466,8 @@ The valley errs low at the hot corners, which only makes a false set more likely
 up to about 5 mA at ff_cold. At 60 mA and ff_hot it ends at 23.0 mA against about 32 mA in the
 steady state, 3 mA above the dcm_valley row's 20 mA. If a comparator with a scaled trip level
 sets the latch there, the start should be checked before the comparator is blamed.
+With the scaled trip switch, ``buck_dcm`` at 60 mA with dcm high sets no latch at any corner,
+and its valley at ff_hot reads 22.5 mA (see "Zero-cross comparator").
 
 Failures and fixes
 ------------------
@@ -779,11 +781,12 @@ window opens. No node is sampled or held. The PMOS bias ``bias_p`` is a plain di
 4/4 loads, which drifts up toward avin while off and comes down within the blanking.
 common_gate is pulled to avin while off with dcm high, because the sense side then discharges
 it in about a nanosecond, and out1 is held near avin less a threshold through the blanking, so that the
-start reads as not tripped. The blanking ramp from ibias (10.5 to 13.4 ns after phase_nb falls)
-covers the start of the bias. The trip level is set by the 15 % threshold and by the
-resistance of the trip switch in the sense path, 5 V NMOS in triode that follow Rn over the
-corners and scale with the code, as the next section describes. The gate on ibias is the 5.4 um2 mirror, the blanking ramp's 4.2 um2 and the cascodes' 4 um2,
-less than the previous cell's.
+start reads as not tripped. The blanking ramp from ibias (10.5 to 13.4 ns after phase_nb falls,
+but about 32 ns on the extracted cell at sf_hot, see below) covers the start of the bias. The
+trip level is set by the 15 % threshold and by the resistance of the trip switch in the sense
+path, 5 V NMOS in triode that follow Rn over the corners and scale with the code, as the next
+section describes. The gate on ibias is the 5.4 um2 mirror, the blanking ramp's 4.2 um2 and the
+cascodes' 4 um2, less than the previous cell's.
 
 The armed current is about 15 to 23 uA on the schematic, against the plan's 5 uA, which gave
 37 to 51 ns of delay. The limit of ``armed_current`` in ``signoff/vasseg_zcd.toml`` is now
@@ -819,7 +822,7 @@ two inputs have nearly the same gate-source voltage where the latch sets. The sl
 ``benches/zcd.sp`` reads the level at codes 001 and 111, and if we write it as R/n + T, the two
 readings give both parts. For example at tt, -17.62 mV at 001 and -2.19 mV at 111 give
 R = -18.0 mV and T = +0.38 mV, which is about 1.5 mA at code 111. On the extracted cell
-(``signoff run signoff/vasseg_zcd.toml``, outside CI, before the attempts below):
+(``signoff run signoff/vasseg_zcd.toml`` on branch zcd, outside CI):
 
 .. list-table::
    :header-rows: 1
@@ -866,8 +869,7 @@ Figures
 off in three 40 mA pulses, at codes 001 and 111, each with its own generator and supervisor
 loaded by the units' drivers. Two see a slow ramp of sense for the trip level at the same two
 codes, and one loses dcm_v between two NMOS intervals. The drawn cell passes DRC and LVS, and
-``signoff run signoff/vasseg_zcd.toml`` gives on the extracted cell (outside CI, in
-``build/signoff/vasseg_zcd``):
+``signoff run signoff/vasseg_zcd.toml`` on branch zcd gives on the extracted cell (outside CI):
 
 .. list-table::
    :header-rows: 1
@@ -927,6 +929,14 @@ whose gate is read is one that the code enables.
      - -0.78
      - -0.92
      - -1.21
+   * - ss_cold
+     - +0.16
+     - -0.52
+     - -0.78
+   * - ff_hot
+     - -0.06
+     - -0.26
+     - +0.76
    * - ff_cold
      - +0.68
      - +0.29
@@ -953,17 +963,105 @@ signoff/vasseg.toml buck_dcm --samples 0`` at each corner, extracted blocks):
      - 35.4 mA
      - 0
      - 69.4 mA
+   * - ss_cold
+     - 0
+     - 25.5 mA
+     - 0
+     - 66.4 mA
    * - ff_hot
      - 0
      - 22.5 mA
      - 0
      - 62.2 mA
+   * - ff_cold
+     - 0
+     - 39.8 mA
+     - 0
+     - 79.5 mA
 
 The planted fault ``tests/faults/zcd_trip_unscaled.patch`` ties the comparator's en1 and en2
 to vss, so that only group 1's units can conduct. On a patched copy, zcd_pulse at tt gave
 +18.5 mA at code 111, where the NMOS interval ended after 58 ns instead of 106 ns, so
 zcd_current_111 fails. At code 010 no unit conducts, the latch never sets, and the measure finds
 no turn-off.
+
+Armed and idle currents
+~~~~~~~~~~~~~~~~~~~~~~~
+
+To see where the armed and idle currents go, we ran a copy of the zcd deck in which every
+device of the extracted cell that touches avin takes it through a 0 V source of its own, and
+printed each source's mean current over the bench's windows (ngspice at sf_hot and ff_hot on
+this branch's extracted cell, a scratch copy that is not kept). The armed window runs from
+20 ns after phase_nb falls to 3 ns before lsoff sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch while armed
+     - sf_hot (uA)
+     - ff_hot (uA)
+   * - bias_diode, load_sense, load_ref and threshold
+     - 14.5
+     - 14.5
+   * - blanked_b_p, the inverter after the blanking
+     - 6.7
+     - 6.9
+   * - out1_preset
+     - 6.1
+     - 5.7
+   * - blanked_p
+     - 3.3
+     - 3.4
+   * - phase_pb_p
+     - -0.5
+     - -0.5
+   * - Sum
+     - 30.5
+     - 30.3
+
+The bias branches take what they are sized for. The rest is the end of the blanking, which
+falls inside the window at 4.2 V. The ramp starts at avin and falls at about 0.09 V/ns, 3.5 uA
+on about 40 fF of extracted ramp, so at sf_hot it crosses the threshold of the blanked inverter
+about 32 ns after phase_nb falls. Until then out1_preset holds out1 up, and the two slow
+inverters conduct from avin to vss while the ramp passes them. After the blanking the
+comparator drew 14.6 to 15.9 uA at sf_hot. These times come from the waveforms of the first
+attempt below, whose ramp is the same until blanked rises. We did not trace why the previous
+cell, with the same blanking, read about 4 uA less.
+
+In the PMOS interval at sf_hot the comparator drew 0.131 uA. latch_b_p took 34 nA, ring_inv_p
+30 nA, the six fingers of the anti-ring PMOS 27 nA together through their n-well, preset_dcm
+18 nA, and no other branch more than 5 nA. In the gap after lsoff sets it drew 0.078 uA, of
+which the three PMOS on bias_p took 13 nA each. It is a sum of small leakages at 125 C, the
+largest where a PMOS that is on feeds the off current of the devices below it.
+
+Each attempt ran ``signoff sim signoff/vasseg_zcd.toml zcd`` on the redrawn and extracted cell,
+at the corners named.
+
+Snap on the blanking ramp, with a longer latch_b_n and a narrower ring_inv_n
+   An NMOS from the ramp's tail to vss, gated by blanked, ends the ramp once blanked rises, so
+   that the slow inverters cross quickly. For the idle current, latch_b_n went from l = 0.5 to
+   1 and ring_inv_n from w = 4 to 2. The armed current fell to 26.9 uA at sf_hot and 26.3 uA at
+   ff_hot, and the idle current rose to 0.176 and 0.140 uA, because out1_preset then drew
+   58 nA in the PMOS interval. latch_b_p and ring_inv_p still took 35 and 29 nA, so their
+   current does not flow through the channels that were changed. It was taken out.
+
+Blanking ramp at 7 uA
+   blank_starve at w = 2.8 um halves the blanking. The armed current fell to 15.6 uA at sf_hot
+   and 10.8 uA at ss_hot, but at ss_hot the static copy set its latch at the end of the
+   blanking, at -52.8 mV, and the pulse turned the NMOS off with +22.3 mA at code 001. This is
+   the failure described below under "Bias start slower than the blanking". It was taken out.
+
+Blanking ramp at 5.25 uA
+   blank_starve at w = 2.1 um gave 23.2 uA armed at sf_hot and 14.3 uA at ss_hot, and the
+   pulse at ss_hot turned off at -0.67 mA. The static copy at ss_hot still set its latch at the
+   end of the blanking, at -52.8 mV against -34.9 mV with the present ramp, so a current in the
+   NMOS above about 18 mA at code 001 would be cut at once. It was taken out.
+
+The blanking must cover the start of the bias at ss_hot, 2.7 V, while the ramp that measures it
+is longest at 4.2 V, so a ramp whose length does not follow avin is what the armed current
+needs. The idle current had one attempt, and we did not find which device's drain leakage feeds
+latch_b_p and ring_inv_p. No new attempt was made on the delay in this round. The trip level
+still carries the loop's delay, and both turn-off rows pass at every corner run.
 
 Earlier attempts
 ~~~~~~~~~~~~~~~~
