@@ -911,7 +911,8 @@ previous cell, with one trip switch, gave 25.8 and 26.1 uA armed at ff_hot and s
 0.109 uA idle at sf_hot in CI e46c1e5. The next section traces both currents.
 
 In the stage, on the extracted comparator, ``signoff sim signoff/vasseg.toml zcd_pulse
---samples 0`` at each corner gives the current at turn-off in the third PFM pulse. The unit
+--samples 0`` at each corner on branch zcd gives the current at turn-off in the third PFM
+pulse. The unit
 whose gate is read is one that the code enables.
 
 .. list-table::
@@ -943,7 +944,7 @@ whose gate is read is one that the code enables.
      - +0.69
 
 ``buck_dcm`` at code 111 with dcm high, from the computed steady state (``signoff sim
-signoff/vasseg.toml buck_dcm --samples 0`` at each corner, extracted blocks):
+signoff/vasseg.toml buck_dcm --samples 0`` at each corner on branch zcd, extracted blocks):
 
 .. list-table::
    :header-rows: 1
@@ -980,10 +981,10 @@ signoff/vasseg.toml buck_dcm --samples 0`` at each corner, extracted blocks):
      - 79.5 mA
 
 The planted fault ``tests/faults/zcd_trip_unscaled.patch`` ties the comparator's en1 and en2
-to vss, so that only group 1's units can conduct. On a patched copy, zcd_pulse at tt gave
-+18.5 mA at code 111, where the NMOS interval ended after 58 ns instead of 106 ns, so
-zcd_current_111 fails. At code 010 no unit conducts, the latch never sets, and the measure finds
-no turn-off.
+to vss, so that only group 1's units can conduct. On a patched copy of branch zcd, zcd_pulse
+at tt gave +18.5 mA at code 111, where the NMOS interval ended after 58 ns instead of 106 ns,
+so zcd_current_111 fails. At code 010 no unit conducts, the latch never sets, and the measure
+finds no turn-off.
 
 Armed and idle currents
 ~~~~~~~~~~~~~~~~~~~~~~~
