@@ -1058,11 +1058,19 @@ Blanking ramp at 5.25 uA
    end of the blanking, at -52.8 mV against -34.9 mV with the present ramp, so a current in the
    NMOS above about 18 mA at code 001 would be cut at once. It was taken out.
 
+Twice the threshold current against twice the mirror
+   threshold at w = 4.8 um and excess_mirror at eight units keep the decision at 15 % of the
+   load and double the current that charges out2, which rises by about 1 V in the last 15 ns
+   before the set. The delay did not fall. It read 21.0 ns at tt and 25.4 ns at ss_hot against
+   20.5 and 24.9 ns, the armed current rose by 1.9 uA at tt, and the turn-off at code 111 moved
+   to -1.95 and -3.05 mA. So out2's charging current is not what sets the delay. It was taken
+   out.
+
 The blanking must cover the start of the bias at ss_hot, 2.7 V, while the ramp that measures it
 is longest at 4.2 V, so a ramp whose length does not follow avin is what the armed current
 needs. The idle current had one attempt, and we did not find which device's drain leakage feeds
-latch_b_p and ring_inv_p. No new attempt was made on the delay in this round. The trip level
-still carries the loop's delay, and both turn-off rows pass at every corner run.
+latch_b_p and ring_inv_p. The delay had one attempt in this round. The trip level still carries
+the loop's delay, and both turn-off rows pass at every corner run.
 
 Earlier attempts
 ~~~~~~~~~~~~~~~~
