@@ -123,7 +123,7 @@ def test_smallest_supervisor_margin_in_both_orders(order):
 
 
 def test_comparator_budget_judges_both_signs_of_the_turn_off_current():
-    settled = {"trip_mv": -23.6, "delay_ns": 5.0, "armed_ua": 4.4, "idle_ua": 0.05}
+    settled = {"trip_mv": -23.6, "delay_ns": 5.0, "armed_ua": 4.4, "idle_ua": 0.05, "i_off_111_ma": 0.3}
     assert not crossings.comparator_budget({**settled, "i_off_ma": -4.9}, HOT)
     assert not crossings.comparator_budget({**settled, "i_off_ma": 4.9}, HOT)
     assert crossings.comparator_budget({**settled, "i_off_ma": -5.2}, HOT)
@@ -131,13 +131,17 @@ def test_comparator_budget_judges_both_signs_of_the_turn_off_current():
     assert not crossings.comparator_budget({**settled, "i_off_ma": 0.0, "armed_ua": 24.0}, HOT)
     assert crossings.comparator_budget({**settled, "i_off_ma": 0.0, "armed_ua": 26.3}, HOT)
     assert crossings.comparator_budget({**settled, "i_off_ma": 0.0, "idle_ua": 0.2}, HOT)
+    assert not crossings.comparator_budget({**settled, "i_off_ma": 0.0, "i_off_111_ma": -4.9}, HOT)
+    assert crossings.comparator_budget({**settled, "i_off_ma": 0.0, "i_off_111_ma": -5.2}, HOT)
+    assert crossings.comparator_budget({**settled, "i_off_ma": 0.0, "i_off_111_ma": 5.2}, HOT)
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_turn_off_current_in_both_orders(order):
-    late = ("zcd", "ss_cold_2v7"), {"i_off_ma": -6.1, "armed_ua": 3.9}
-    early = ("zcd", "sf_hot_4v2"), {"i_off_ma": 2.4, "armed_ua": 6.3}
-    reference = ("zcd", "tt"), {"i_off_ma": 9.0, "armed_ua": 9.0}
+    late = ("zcd", "ss_cold_2v7"), {"i_off_ma": -6.1, "i_off_111_ma": 1.1, "armed_ua": 3.9}
+    early = ("zcd", "sf_hot_4v2"), {"i_off_ma": 2.4, "i_off_111_ma": -3.2, "armed_ua": 6.3}
+    reference = ("zcd", "tt"), {"i_off_ma": 9.0, "i_off_111_ma": 9.0, "armed_ua": 9.0}
     results = dict(([late, early] if order == 0 else [early, late]) + [reference])
     assert worst_crossing(results, "zcd") == ("ss_cold_2v7", 6.1)
+    assert worst_crossing(results, "zcd_111") == ("sf_hot_4v2", 3.2)
     assert worst_crossing(results, "zcd_current") == ("sf_hot_4v2", 6.3)

@@ -48,7 +48,7 @@ FIGURES = {
     "sup": ["en_peak_v", "ok_vddl_v", "ok_margin_v", "en_dropout_v", "lsoff_delay_ns", "idle_ua"],
     "dtg": ["gap_rise_ns", "gap_fall_ns", "idle_ua"],
     "unit": ["skew_ns"],
-    "zcd": ["trip_mv", "delay_ns", "i_off_ma", "armed_ua", "idle_ua"],
+    "zcd": ["trip_mv", "delay_ns", "i_off_ma", "i_off_111_ma", "armed_ua", "idle_ua"],
 }
 
 # Figures shown in the tables, where a bench prints them
@@ -58,7 +58,7 @@ COLUMNS = {
             "lsoff_delay_ns", "idle_ua"],
     "dtg": ["gap_rise_ns", "gap_fall_ns", "delay_ns", "idle_ua"],
     "unit": ["tp_on_p_ns", "tp_off_p_ns", "tp_on_n_ns", "tp_off_n_ns", "skew_ns", "qg_pc"],
-    "zcd": ["trip_mv", "delay_ns", "i_off_ma", "armed_ua", "idle_ua"],
+    "zcd": ["trip_mv", "trip_111_mv", "delay_ns", "i_off_ma", "i_off_111_ma", "armed_ua", "idle_ua"],
 }
 
 # Kit sections whose passive parameters stand for each level
@@ -260,6 +260,8 @@ def comparator_budget(figures, crossing):
     misses = []
     if abs(figures["i_off_ma"]) > 5:
         misses.append(f"turn-off current {figures['i_off_ma']:.3g} mA outside 5 mA")
+    if abs(figures["i_off_111_ma"]) > 5:
+        misses.append(f"turn-off current at code 111 {figures['i_off_111_ma']:.3g} mA outside 5 mA")
     if figures["delay_ns"] > 6:
         misses.append(f"delay {figures['delay_ns']:.3g} ns over 6 ns")
     if figures["armed_ua"] > 25:
@@ -282,6 +284,7 @@ ROWS = {
     "sup_margin": ("ok_margin_v", lambda f: f["ok_margin_v"], min),
     "sup_current": ("idle_ua", lambda f: f["idle_ua"], max),
     "zcd": ("i_off_ma", lambda f: abs(f["i_off_ma"]), max),
+    "zcd_111": ("i_off_111_ma", lambda f: abs(f["i_off_111_ma"]), max),
     "zcd_current": ("armed_ua", lambda f: f["armed_ua"], max),
 }
 
@@ -316,7 +319,7 @@ BLOCK_NOTES = {
     "dtg": ("Budget: gaps about 2.2 ns at 2.7 V and at most 4.0 ns at 4.2 V, judged here as 1.0 to "
             "4.0 ns at every crossing, and idle current at most 60 uA."),
     "unit": "Budget: driver skew at the 0.5 V crossings within 0.3 ns.",
-    "zcd": ("Budget: current at the NMOS turn-off within 5 mA of zero in a 40 mA pulse at code 001, "
+    "zcd": ("Budget: current at the NMOS turn-off within 5 mA of zero in a 40 mA pulse at codes 001 and 111, "
             "comparator delay at most 6 ns, at most 25 uA while armed and no current while off "
             "(read as below 0.1 uA)."),
 }
@@ -387,7 +390,8 @@ def report(results, failures, command):
                        ("sup", "vddl at which ok asserts (V)"),
                        ("sup_margin", "ok's margin over the shifters (V)"),
                        ("sup_current", "supervisor current (uA)"),
-                       ("zcd", "largest turn-off current (mA)"),
+                       ("zcd", "largest turn-off current at code 001 (mA)"),
+                       ("zcd_111", "largest turn-off current at code 111 (mA)"),
                        ("zcd_current", "comparator current while armed (uA)")):
         try:
             name, value = worst_crossing(results, row)
