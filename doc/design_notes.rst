@@ -1127,6 +1127,58 @@ at tt gave +18.5 mA at code 111, where the NMOS interval ended after 58 ns inste
 so zcd_current_111 fails. At code 010 no unit conducts, the latch never sets, and the measure
 finds no turn-off.
 
+Mismatch at codes 010 and 111
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mismatch row of the stage stays at code 001. We ran the same 20 samples at codes 010 and
+111 once, outside CI, at the row's two corners, with ``signoff sim signoff/vasseg.toml
+zcd_pulse --corner ss_hot,ss_cold --samples 20 --at code0=0 --at code1=1 --at code2=0`` and
+the same with every code bit high, on the extracted comparator of branch zcd (commit 15fe927).
+The figures are the current at turn-off in the third PFM pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code and corner
+     - Without mismatch (mA)
+     - 20 samples (mA)
+     - Mean and one sigma (mA)
+     - Samples outside 5 mA
+   * - 010, ss_hot
+     - -0.92
+     - -2.37 to +0.34
+     - -1.14, 0.78
+     - 0
+   * - 010, ss_cold
+     - -0.52
+     - -3.45 to +2.73
+     - -0.88, 1.71
+     - 0
+   * - 111, ss_hot
+     - -1.21
+     - -5.42 to +3.12
+     - -1.71, 2.30
+     - 1
+   * - 111, ss_cold
+     - -0.78
+     - -10.04 to +8.77
+     - -1.83, 5.28
+     - 12
+
+Code 010 stays inside the 5 mA with room. Code 111 does not, and this is what the plan's
+arithmetic expects. The comparator's offset is a voltage, about 1.2 mV one sigma from its
+45 um2 inputs, and the array's resistance at code 111 is a seventh of a unit's, so the same
+offset is seven times the current. At ss_cold, where the drop ramps slowest, it is about 5 mA
+one sigma, and the NMOS interval moved by 13.8 ns one sigma against 4.4 ns at code 010.
+
+Bringing code 111 inside 5 mA at three sigma would need about a quarter of the offset, that is
+sixteen times the input area, which would slow the comparator that already misses its delay
+row. An offset trim or an auto-zeroed input would do it at less cost. Neither is built, so the
+figure stands in ``signoff/pending`` as ``zcd_mismatch_codes``. In operation the error matters
+little, because PFM runs at code 001, the selection law gives a low code wherever the current
+reaches zero (at most 010 at 10 mA, as the auto_hold row will ask), and in CCM at code 111 the valley is 22 mA or more at 60 mA, well above
+10 mA.
+
 Armed and idle currents
 ~~~~~~~~~~~~~~~~~~~~~~~
 
