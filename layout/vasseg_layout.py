@@ -2,6 +2,7 @@
 
 import sys
 
+import current_sense
 import deadtime_generator
 import level_shifter
 import supervisor
@@ -9,7 +10,7 @@ import unit
 import zero_cross
 from drawing import write
 
-BLOCKS = (unit, level_shifter, deadtime_generator, supervisor, zero_cross)
+BLOCKS = (unit, level_shifter, deadtime_generator, supervisor, zero_cross, current_sense)
 
 
 def main():
