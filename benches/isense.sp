@@ -7,19 +7,19 @@ Vasseg current sense bench
 
 * Two copies of the sense run at codes 001 and 111, each on its own dp, and a third at code 001
 * with auto low shares the first one's dp. For 20 periods each dp holds the planned level less
-* 6 mV of drop (001) or plus 6 mV (111), from a hold preset to that level, and the held node's
-* error is read at the end. Then the drop ramps 12 mV over 60 periods through the one trip
-* level that the code has, up at 001 and down at 111.
+* 5 mV of drop (001) or plus 5 mV (111), from a hold preset to that level, and the held node's
+* error is read at the end. Then the drop ramps 10 mV over 40 periods through the one trip
+* level that the code has, up at 001 and down at 111, and 14 mV back at the same rate.
 
 * Planned levels, V* from the typical figures at 2.7, 3.6 and 4.2 V
 .param vstar={vdd <= 3.6 ? 30.5m + (vdd - 2.7)*7.1m/0.9 : 37.6m + (vdd - 3.6)*4.9m/0.6}
 .param plan_up={1.1*vstar*sqrt(2)}
 .param plan_down={vstar*sqrt(6/7)/1.1}
-.param span=6m
+.param span=5m
 
 * timing
 .param period=250n duty={1.8/vdd + 0.02}
-.param t_hold={20*period} t_end={80*period}
+.param t_hold={20*period} t_turn={60*period} t_end={116*period}
 
 * supplies
 * Each sense has its own avin and pvin sources, so that its current can be read alone.
@@ -55,11 +55,13 @@ Xdrive_p_n gate_p phase_p 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.1
 Xdrive_p_p gate_p phase_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xdrive_n_n gate_n phase_nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdrive_n_p gate_n phase_nb avin avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vtop_one rail_one_source 0 pwl(0 {vdd - plan_up + span} {t_hold} {vdd - plan_up + span} {t_end} {vdd - plan_up - span})
+Vtop_one rail_one_source 0 pwl(0 {vdd - plan_up + span} {t_hold} {vdd - plan_up + span} {t_turn} {vdd - plan_up - span}
++ {t_end} {vdd - plan_up + span + 4m})
 Rtop_one rail_one_source rail_one 10
 Xpower_one_p dp_one gate_p rail_one avin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.6 as=11.6 pd=42.24 ps=61.32
 Xpower_one_n dp_one gate_n 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.8 as=5.8 pd=20.56 ps=41.16
-Vtop_seven rail_seven_source 0 pwl(0 {vdd - plan_down - span} {t_hold} {vdd - plan_down - span} {t_end} {vdd - plan_down + span})
+Vtop_seven rail_seven_source 0 pwl(0 {vdd - plan_down - span} {t_hold} {vdd - plan_down - span} {t_turn} {vdd - plan_down + span}
++ {t_end} {vdd - plan_down - span - 4m})
 Rtop_seven rail_seven_source rail_seven 10
 Xpower_seven_p dp_seven gate_p rail_seven avin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.6 as=11.6 pd=42.24 ps=61.32
 Xpower_seven_n dp_seven gate_n 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.8 as=5.8 pd=20.56 ps=41.16
@@ -112,13 +114,22 @@ end
 print held_error_mv
 
 * trip drops, read on the held node when the output crosses half of vddl
-meas tran t_up when v(up_one)=$&half rise=1 td=5u
-meas tran held_at_up find v(xone.held) at=$&t_up
-let up_trip_mv = (pvin_v - held_at_up)*1000
-meas tran t_down when v(down_seven)=$&half rise=1 td=5u
-meas tran held_at_down find v(xseven.held) at=$&t_down
-let down_trip_mv = (pvin_v - held_at_down)*1000
-print up_trip_mv down_trip_mv
+* The comparators take about ten periods to swing on a 0.25 mV a period ramp, so each trip is
+* the mean of the crossing on the way in and the one on the way back, where most of that lag
+* cancels. The way back runs 4 mV further, because the output returns from deeper in its swing.
+meas tran t_up_rise when v(up_one)=$&half rise=1 td=5u
+meas tran t_up_fall when v(up_one)=$&half fall=1 td=$&t_up_rise
+meas tran held_up_rise find v(xone.held) at=$&t_up_rise
+meas tran held_up_fall find v(xone.held) at=$&t_up_fall
+let up_trip_mv = (pvin_v - (held_up_rise + held_up_fall)/2)*1000
+let up_lag_mv = (held_up_rise - held_up_fall)*500
+meas tran t_down_rise when v(down_seven)=$&half rise=1 td=5u
+meas tran t_down_fall when v(down_seven)=$&half fall=1 td=$&t_down_rise
+meas tran held_down_rise find v(xseven.held) at=$&t_down_rise
+meas tran held_down_fall find v(xseven.held) at=$&t_down_fall
+let down_trip_mv = (pvin_v - (held_down_rise + held_down_fall)/2)*1000
+let down_lag_mv = (held_down_fall - held_down_rise)*500
+print up_trip_mv down_trip_mv up_lag_mv down_lag_mv
 
 * against the plan at this corner's Vin
 let vstar = 37.6
@@ -132,8 +143,8 @@ let down_error_mv = down_trip_mv - vstar*sqrt(6/7)/1.1
 print up_error_mv down_error_mv
 
 * the outputs that the code holds low stay low
-meas tran down_one_max max v(down_one) from=5u to=20u
-meas tran up_seven_max max v(up_seven) from=5u to=20u
+meas tran down_one_max max v(down_one) from=5u to=29u
+meas tran up_seven_max max v(up_seven) from=5u to=29u
 let held_low_v = down_one_max
 if up_seven_max > down_one_max
   let held_low_v = up_seven_max
@@ -148,7 +159,7 @@ meas tran current_idle avg i(Vsense_idle) from=$&from to=5u
 meas tran string_idle avg i(Vstring_idle) from=$&from to=5u
 let current_ua = abs(current_one + string_one)*1e6
 let idle_ua = abs(current_idle + string_idle)*1e6
-meas tran idle_out_max max v(up_idle) from=$&from to=20u
+meas tran idle_out_max max v(up_idle) from=$&from to=29u
 print current_ua idle_ua idle_out_max
 .endc
 

@@ -194,27 +194,35 @@ Xdown_select7 level_down7 code7_b down_level avin sky130_fd_pr__pfet_g5v0d10v5 w
 * one sigma. The pair is split in two halves for a common-centroid layout.
 Xup_tail up_common ibias up_tail_switch vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.5 uA from the 10 uA bias diode
 Xup_tail_switch up_tail_switch auto_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
-Xup_held_a up_mirror held up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of 192 um2
-Xup_level_a up_out up_level up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ common centroid with up_held
-Xup_level_b up_out up_level up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as up_level_a
-Xup_held_b up_mirror held up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as up_held_a
-Xup_mirror up_mirror up_mirror avin avin sky130_fd_pr__pfet_g5v0d10v5 w=24 l=8 nf=3 ad=4.56 as=4.56 pd=33.14 ps=33.14 $ 192 um2, weak inversion at 0.25 uA
-Xup_load up_out up_mirror avin avin sky130_fd_pr__pfet_g5v0d10v5 w=24 l=8 nf=3 ad=4.56 as=4.56 pd=33.14 ps=33.14 $ same as up_mirror
+Xup_held_a up_mirror held up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ a quarter of 576 um2
+Xup_level_a up_out up_level up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ common centroid with up_held
+Xup_level_b up_out up_level up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_level_a
+Xup_held_b up_mirror held up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_held_a
+Xup_held_c up_mirror held up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_held_a
+Xup_level_c up_out up_level up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_level_a
+Xup_level_d up_out up_level up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_level_a
+Xup_held_d up_mirror held up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_held_a
+Xup_mirror up_mirror up_mirror avin avin sky130_fd_pr__pfet_g5v0d10v5 w=72 l=8 nf=6 ad=10.08 as=13.68 pd=73.68 ps=98.28 $ 576 um2, weak inversion at 0.25 uA
+Xup_load up_out up_mirror avin avin sky130_fd_pr__pfet_g5v0d10v5 w=72 l=8 nf=6 ad=10.08 as=13.68 pd=73.68 ps=98.28 $ same as up_mirror
 Xup_reset up_out auto_v avin avin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds up_out at avin while auto is low
-Xup_gain_p up_high up_out avin avin sky130_fd_pr__pfet_g5v0d10v5 w=24 l=8 nf=3 ad=4.56 as=4.56 pd=33.14 ps=33.14 $ a copy of the load
+Xup_gain_p up_high up_out avin avin sky130_fd_pr__pfet_g5v0d10v5 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ the load's W/L at the load's current, small on up_out
 Xup_gain_n up_high ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the tail, draws only while up is asserted
 * The down comparator takes its inputs the other way round, so that its output falls when
 * the held node is above the tap.
 Xdown_tail down_common ibias down_tail_switch vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as up_tail
 Xdown_tail_switch down_tail_switch auto_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
-Xdown_level_a down_mirror down_level down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as up_held_a
-Xdown_held_a down_out held down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ common centroid with down_level
-Xdown_held_b down_out held down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as down_held_a
-Xdown_level_b down_mirror down_level down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as up_held_a
-Xdown_mirror down_mirror down_mirror avin avin sky130_fd_pr__pfet_g5v0d10v5 w=24 l=8 nf=3 ad=4.56 as=4.56 pd=33.14 ps=33.14 $ same as up_mirror
-Xdown_load down_out down_mirror avin avin sky130_fd_pr__pfet_g5v0d10v5 w=24 l=8 nf=3 ad=4.56 as=4.56 pd=33.14 ps=33.14 $ same as up_mirror
+Xdown_level_a down_mirror down_level down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_held_a
+Xdown_held_a down_out held down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ common centroid with down_level
+Xdown_held_b down_out held down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as down_held_a
+Xdown_level_b down_mirror down_level down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_held_a
+Xdown_level_c down_mirror down_level down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_held_a
+Xdown_held_c down_out held down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as down_held_a
+Xdown_held_d down_out held down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as down_held_a
+Xdown_level_d down_mirror down_level down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_held_a
+Xdown_mirror down_mirror down_mirror avin avin sky130_fd_pr__pfet_g5v0d10v5 w=72 l=8 nf=6 ad=10.08 as=13.68 pd=73.68 ps=98.28 $ same as up_mirror
+Xdown_load down_out down_mirror avin avin sky130_fd_pr__pfet_g5v0d10v5 w=72 l=8 nf=6 ad=10.08 as=13.68 pd=73.68 ps=98.28 $ same as up_mirror
 Xdown_reset down_out auto_v avin avin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as up_reset
-Xdown_gain_p down_high down_out avin avin sky130_fd_pr__pfet_g5v0d10v5 w=24 l=8 nf=3 ad=4.56 as=4.56 pd=33.14 ps=33.14 $ same as up_gain_p
+Xdown_gain_p down_high down_out avin avin sky130_fd_pr__pfet_g5v0d10v5 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as up_gain_p
 Xdown_gain_n down_high ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as up_gain_n
 
 * output gating, nand3 of the decision, auto_v and the code

@@ -22,9 +22,10 @@ NMOS = ["settle_down", "settle_starve", "settle_load", "settled_n",
         "bit0_n", "bit1_n", "bit2_n"]
 NMOS += [f"code{k}_n{s}" for k in range(1, 8) for s in "abc"]
 NMOS += ["reference_switch", "offset_switch", "offset",
-         "up_tail_switch", "up_tail", "dummy", "up_held_a", "up_level_a", "up_level_b", "up_held_b", "dummy",
+         "up_tail_switch", "up_tail", "dummy", "up_held_a", "up_level_a", "up_level_b", "up_held_b",
+         "up_held_c", "up_level_c", "up_level_d", "up_held_d", "dummy",
          "down_tail_switch", "down_tail", "dummy", "down_level_a", "down_held_a", "down_held_b",
-         "down_level_b", "dummy",
+         "down_level_b", "down_level_c", "down_held_c", "down_held_d", "down_level_d", "dummy",
          "up_gain_n", "down_gain_n", "up_gate_na", "up_gate_nb", "up_gate_nc",
          "down_gate_na", "down_gate_nb", "down_gate_nc", "up_n", "down_n", "hold"]
 PMOS = ["switch", "switch_dummy", "sample_pa", "sample_pb", "sample_p", "settle_up", "settled_p",
@@ -38,7 +39,7 @@ VDDL_PMOS = ["up_p", "down_p"]
 
 # Each dummy matches one half of an input pair and has every terminal on vss, so that LVS drops
 # it as a shorted device.
-DUMMY = ("vss", "vss", "vss", 8, 12, 1)
+DUMMY = ("vss", "vss", "vss", 12, 12, 1)
 
 PORTS = ["dp", "pwm_v", "phase_p", "en0", "en1", "en2", "auto_v", "ibias", "up", "down"]
 
