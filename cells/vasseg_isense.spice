@@ -23,10 +23,12 @@ Xsample_p sample sample_b avin avin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 
 
 * sampler
 * dp only nears pvin, so the switch is a PMOS. The resistor sits on the held side of it, so most
-* of the switch's charge at opening goes to dp, and the dummy takes back what reaches sampled.
+* of the switch's channel charge at opening goes to dp and only about a sixth reaches sampled.
+* The switch is therefore longer than the dummy, at 0.85 um, so that this share and its overlap
+* charge match what the half-width dummy takes back.
 Xswitch dp sample_b sampled avin sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.85 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the dummy wide, about 10 kohm
 Xswitch_dummy sampled sample sampled avin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the switch, drain and source shorted
-* ten strips of 30 kohm, 300 kohm with the 2 pF hold, so about 5 periods of the PMOS interval
+* ten strips of 30 kohm, 300 kohm on the 2 pF hold, so about 5 periods of the PMOS interval
 Xsample_1 sampled sample_1 vss sky130_fd_pr__res_high_po_0p35 l=29.2
 Xsample_2 sample_1 sample_2 vss sky130_fd_pr__res_high_po_0p35 l=29.2
 Xsample_3 sample_2 sample_3 vss sky130_fd_pr__res_high_po_0p35 l=29.2
@@ -93,10 +95,10 @@ Xcode7_pc code7_b en2 avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0
 
 * level strings
 * One current runs from pvin through the down string and on through the up string, so each tap
-* is pvin less a level, in the order of the levels. shunt takes 15/16 of the branch current past
-* the strings, because at the full current the finest step, level_down6 to level_down7, would be
-* shorter than a strip's own contact resistance. Every strip is the same kit type, so the levels
-* are ratios of resistors, apart from the ibias part described below.
+* is pvin less a level, in the order of the levels. shunt takes about 93 % of the branch current
+* past the strings, because at the full current the finest step, level_down6 to level_down7,
+* would be shorter than a strip's own contact resistance. Every strip is the same kit type, so
+* the levels are ratios of resistors, apart from the ibias part described below.
 Xshunt pvin level_up1 vss sky130_fd_pr__res_high_po_0p35 l=17.23
 Xdown2_1 pvin down2_1 vss sky130_fd_pr__res_high_po_0p35 l=27
 Xdown2_2 down2_1 down2_2 vss sky130_fd_pr__res_high_po_0p35 l=27
@@ -117,9 +119,11 @@ Xup1_1 level_up2 up1_1 vss sky130_fd_pr__res_high_po_0p35 l=14.74
 Xup1_2 up1_1 level_up1 vss sky130_fd_pr__res_high_po_0p35 l=14.74
 
 * reference
-* V* grows from 30.5 to 42.5 mV between 2.7 and 4.2 V, as 8 mV/V times (Vin + 1.11 V). The
-* strips below carry Vin over 1.16 Mohm, and offset sinks a fixed current from ibias that adds
-* the 1.11 V. Only that part follows the resistors' absolute value.
+* V* grows from 30.5 to 42.5 mV between 2.7 and 4.2 V, faster than Vin/R alone would give at
+* the low end. The strips below carry Vin over 1.2 Mohm, and offset sinks a fixed current from
+* ibias that lifts the levels by a fixed amount. Only that part follows the resistors' absolute
+* value and temperature, so its size and the shunt centre the levels between ss_hot and the
+* cold corners with low passives, rather than fit V* at typical alone.
 Xreference_1 level_up1 reference_1 vss sky130_fd_pr__res_high_po_0p35 l=27
 Xreference_2 reference_1 reference_2 vss sky130_fd_pr__res_high_po_0p35 l=27
 Xreference_3 reference_2 reference_3 vss sky130_fd_pr__res_high_po_0p35 l=27
@@ -164,7 +168,7 @@ Xreference_41 reference_40 reference_41 vss sky130_fd_pr__res_high_po_0p35 l=27
 Xreference_42 reference_41 reference_42 vss sky130_fd_pr__res_high_po_0p35 l=28.8
 Xreference_43 reference_42 reference_bottom vss sky130_fd_pr__res_high_po_0p35 l=19.1
 Xreference_switch reference_bottom auto_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 kohm, 0.2 % of the branch
-Xoffset level_up1 ibias offset_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1.02 l=12 nf=1 ad=0.2958 as=0.2958 pd=2.62 ps=2.62 $ 0.96 uA, long against the 3 V on its drain
+Xoffset level_up1 ibias offset_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1.02 l=12 nf=1 ad=0.2958 as=0.2958 pd=2.62 ps=2.62 $ 0.56 uA, long against the 3 V on its drain
 Xoffset_switch offset_tail auto_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
 
 * tap switches
@@ -189,12 +193,12 @@ Xdown_select7 level_down7 code7_b down_level avin sky130_fd_pr__pfet_g5v0d10v5 w
 * comparators
 * Each is an NMOS pair with a PMOS mirror load. With their sources near pvin - 1.3 V, the pair's
 * body effect lifts their threshold above the loads', which keeps the pair saturated with its
-* gates at pvin. Pair and loads run in weak inversion, where the kit's mismatch gives about
-* 8 mV um of Vgs difference, so 192 um2 a side and 160 um2 a load keep the offset near 0.8 mV
-* one sigma. The pair is split in two halves for a common-centroid layout.
-Xup_tail up_common ibias up_tail_switch vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.5 uA from the 10 uA bias diode
+* gates at pvin. Pair and loads run in weak inversion. Nine of the kit's tt_mm samples gave
+* 1.4 mV of offset one sigma with 192 um2 a side and a load, so both are three times that area,
+* which gave 0.5 mV. Each side is split in four for a common-centroid layout.
+Xup_tail up_common ibias up_tail_switch vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.5 uA from the 10 uA bias diode, weak inversion in the pair
 Xup_tail_switch up_tail_switch auto_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
-Xup_held_a up_mirror held up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ a quarter of 576 um2
+Xup_held_a up_mirror held up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ a quarter of 576 um2 a side
 Xup_level_a up_out up_level up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ common centroid with up_held
 Xup_level_b up_out up_level up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_level_a
 Xup_held_b up_mirror held up_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_held_a

@@ -37,8 +37,8 @@ PMOS += ["up_mirror", "up_load", "up_reset", "down_mirror", "down_load", "down_r
          "down_gate_pa", "down_gate_pb", "down_gate_pc"]
 VDDL_PMOS = ["up_p", "down_p"]
 
-# Each dummy matches one half of an input pair and has every terminal on vss, so that LVS drops
-# it as a shorted device.
+# Each dummy matches one quarter of an input pair and has every terminal on vss, so that LVS
+# drops it as a shorted device.
 DUMMY = ("vss", "vss", "vss", 12, 12, 1)
 
 PORTS = ["dp", "pwm_v", "phase_p", "en0", "en1", "en2", "auto_v", "ibias", "up", "down"]
@@ -125,7 +125,7 @@ class Bank:
                 group = self.terminals.setdefault(self.ends[name][end], {"top": [], "bottom": []})
                 group[end].append(self.x[name])
 
-        # One drop a leaving net, on a strip of its own, from its top group where it has one
+        # One drop a leaving net, each over a strip of its own
         used = set()
         self.drop_x = {}
         for net in leaving:
@@ -141,11 +141,7 @@ class Bank:
         for net, group in self.terminals.items():
             for end in ("top", "bottom"):
                 xs = list(group[end])
-                if not xs:
-                    continue
-                if net in self.drop_x and (end == "top" or not group["top"]):
-                    xs.append(self.drop_x[net])
-                elif net in self.drop_x and end == "bottom":
+                if xs and net in self.drop_x:
                     xs.append(self.drop_x[net])
                 if len(set(xs)) > 1:
                     self.span[(net, end)] = (min(xs), max(xs))
@@ -319,12 +315,14 @@ def draw():
     joined = {net: (min(n_nets[net][0], p_nets[net][0]), max(n_nets[net][1], p_nets[net][1]))
               for net in shared}
 
-    # ibias has a line of its own with an empty one beside it, as in vasseg_zcd, and held keeps
-    # an empty line from the switching tracks, since every millivolt on it counts.
+    # ibias has a line of its own with an empty one beside it, as in vasseg_zcd. held and sampled
+    # keep an empty line from the switching tracks, because 0.1 fF from sample_b to sampled moves
+    # the held node by about 1 mV at 4.2 V.
     n_all = {**n_nets, **joined}
     n_tracks = ["ibias", "", "held", ""] + pack({net: span for net, span in n_all.items()
                                                  if net not in ("ibias", "held")})
-    p_tracks = pack({**p_nets, **joined})
+    p_tracks = ["sampled", ""] + pack({net: span for net, span in {**p_nets, **joined}.items()
+                                       if net != "sampled"})
 
     cell = gdstk.Cell("vasseg_isense")
     nrow, prow = place(cell, n_tracks, p_tracks)
