@@ -8,18 +8,18 @@ Vasseg current sense bench
 * Two copies of the sense run at codes 001 and 111, each on its own dp. For 20 periods each dp
 * holds the planned level less 5 mV of drop (001) or plus 5 mV (111), from a hold preset to that
 * level, and the held node's error is read at the end. Then the drop ramps at 0.25 mV a period
-* through the one trip level that the code has, up at 001 and down at 111, to 8 mV past the
-* plan, and back to 9 mV short of it.
+* through the one trip level that the code has, up at 001 and down at 111, to 15 mV past the
+* plan, and back to 15 mV short of it. A third copy with auto low shares the first dp.
 
 * Planned levels, V* from the typical figures at 2.7, 3.6 and 4.2 V
 .param vstar={vdd <= 3.6 ? 30.5m + (vdd - 2.7)*7.1m/0.9 : 37.6m + (vdd - 3.6)*4.9m/0.6}
 .param plan_up={1.1*vstar*sqrt(2)}
 .param plan_down={vstar*sqrt(6/7)/1.1}
-.param span=5m
+.param span=5m reach=15m
 
 * timing
 .param period=250n duty={1.8/vdd + 0.02}
-.param t_hold={20*period} t_turn={72*period} t_end={140*period}
+.param t_hold={20*period} t_turn={100*period} t_end={220*period}
 
 * supplies
 * Each sense has its own avin and pvin sources, so that its current can be read alone.
@@ -30,6 +30,8 @@ Vsense_one avin avin_one 0
 Vsense_seven avin avin_seven 0
 Vstring_one pvin pvin_one 0
 Vstring_seven pvin pvin_seven 0
+Vsense_idle avin avin_idle 0
+Vstring_idle pvin pvin_idle 0
 Ibias avin ibias 10u
 
 * pwm_v from an avin inverter pair, standing in for the level shifter as in benches/dtg.sp
@@ -53,13 +55,13 @@ Xdrive_p_n gate_p phase_p 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.1
 Xdrive_p_p gate_p phase_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xdrive_n_n gate_n phase_nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdrive_n_p gate_n phase_nb avin avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vtop_one rail_one_source 0 pwl(0 {vdd - plan_up + span} {t_hold} {vdd - plan_up + span} {t_turn} {vdd - plan_up - 8m}
-+ {t_end} {vdd - plan_up + 9m})
+Vtop_one rail_one_source 0 pwl(0 {vdd - plan_up + span} {t_hold} {vdd - plan_up + span} {t_turn} {vdd - plan_up - reach}
++ {t_end} {vdd - plan_up + reach})
 Rtop_one rail_one_source rail_one 10
 Xpower_one_p dp_one gate_p rail_one avin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.6 as=11.6 pd=42.24 ps=61.32
 Xpower_one_n dp_one gate_n 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.8 as=5.8 pd=20.56 ps=41.16
-Vtop_seven rail_seven_source 0 pwl(0 {vdd - plan_down - span} {t_hold} {vdd - plan_down - span} {t_turn} {vdd - plan_down + 8m}
-+ {t_end} {vdd - plan_down - 9m})
+Vtop_seven rail_seven_source 0 pwl(0 {vdd - plan_down - span} {t_hold} {vdd - plan_down - span} {t_turn} {vdd - plan_down + reach}
++ {t_end} {vdd - plan_down - reach})
 Rtop_seven rail_seven_source rail_seven 10
 Xpower_seven_p dp_seven gate_p rail_seven avin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.6 as=11.6 pd=42.24 ps=61.32
 Xpower_seven_n dp_seven gate_n 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.8 as=5.8 pd=20.56 ps=41.16
@@ -73,6 +75,7 @@ Rlow low_source low 1k
 * the senses, each output loading a kit buffer on vddl as the synchroniser's first flop would
 Xone dp_one pvin_one pwm_v phase_p high low low high ibias up_one down_one vddl avin_one 0 vasseg_isense
 Xseven dp_seven pvin_seven pwm_v phase_p high high high high ibias up_seven down_seven vddl avin_seven 0 vasseg_isense
+Xidle dp_one pvin_idle pwm_v phase_p high low low low ibias up_idle down_idle vddl avin_idle 0 vasseg_isense
 Xload_up_one up_one 0 0 vddl vddl buffered_up_one sky130_fd_sc_hd__buf_2
 Xload_down_one down_one 0 0 vddl vddl buffered_down_one sky130_fd_sc_hd__buf_2
 Xload_up_seven up_seven 0 0 vddl vddl buffered_up_seven sky130_fd_sc_hd__buf_2
@@ -81,10 +84,11 @@ Xload_down_seven down_seven 0 0 vddl vddl buffered_down_seven sky130_fd_sc_hd__b
 * The holds start at their dp level, so that the error after 20 periods is what the held
 * node's own charge leaves, and the slower settling from any other start is not counted.
 .ic v(ibias)=1.2 v(xone.held)={vdd - plan_up + span} v(xseven.held)={vdd - plan_down - span}
++ v(xidle.held)={vdd - plan_up + span}
 
 .save v(vddl) v(pvin) v(pwm_v) v(phase_p) v(dp_one) v(dp_seven) v(rail_one) v(rail_seven)
 + v(xone.held) v(xseven.held) v(up_one) v(down_one) v(up_seven) v(down_seven)
-+ i(Vsense_one) i(Vsense_seven) i(Vstring_one)
++ i(Vsense_one) i(Vsense_seven) i(Vstring_one) i(Vsense_idle) i(Vstring_idle)
 .option method=gear
 .tran 0.2n {t_end} 0 2n
 
@@ -136,8 +140,8 @@ let down_error_mv = down_trip_mv - vstar*sqrt(6/7)/1.1
 print up_error_mv down_error_mv
 
 * the outputs that the code holds low stay low
-meas tran down_one_max max v(down_one) from=5u to=35u
-meas tran up_seven_max max v(up_seven) from=5u to=35u
+meas tran down_one_max max v(down_one) from=5u to=55u
+meas tran up_seven_max max v(up_seven) from=5u to=55u
 let held_low_v = down_one_max
 if up_seven_max > down_one_max
   let held_low_v = up_seven_max
@@ -150,6 +154,15 @@ meas tran current_one avg i(Vsense_one) from=$&from to=5u
 meas tran string_one avg i(Vstring_one) from=$&from to=5u
 let current_ua = abs(current_one + string_one)*1e6
 print current_ua
+
+* static current with auto low, read in the NMOS interval of period 20 once the sampler's edges
+* have passed, so that only the comparators and the strings could draw
+let quiet_from = 19*250n + 160n
+let quiet_to = 19*250n + 240n
+meas tran current_idle avg i(Vsense_idle) from=$&quiet_from to=$&quiet_to
+meas tran string_idle avg i(Vstring_idle) from=$&quiet_from to=$&quiet_to
+let idle_current_ua = abs(current_idle + string_idle)*1e6
+print idle_current_ua
 .endc
 
 .end

@@ -168,7 +168,7 @@ Xreference_41 reference_40 reference_41 vss sky130_fd_pr__res_high_po_0p35 l=27
 Xreference_42 reference_41 reference_42 vss sky130_fd_pr__res_high_po_0p35 l=28.8
 Xreference_43 reference_42 reference_bottom vss sky130_fd_pr__res_high_po_0p35 l=19.1
 Xreference_switch reference_bottom auto_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 kohm, 0.2 % of the branch
-Xoffset level_up1 ibias offset_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1.02 l=12 nf=1 ad=0.2958 as=0.2958 pd=2.62 ps=2.62 $ 0.56 uA, long against the 3 V on its drain
+Xoffset level_up1 ibias offset_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=12 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 0.6 uA, long against the 3 V on its drain
 Xoffset_switch offset_tail auto_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
 
 * tap switches
@@ -211,23 +211,27 @@ Xup_load up_out up_mirror avin avin sky130_fd_pr__pfet_g5v0d10v5 w=72 l=8 nf=6 a
 Xup_reset up_out auto_v avin avin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds up_out at avin while auto is low
 Xup_gain_p up_high up_out avin avin sky130_fd_pr__pfet_g5v0d10v5 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ the load's W/L at the load's current, small on up_out
 Xup_gain_n up_high ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the tail, draws only while up is asserted
-* The down comparator takes its inputs the other way round, so that its output falls when
-* the held node is above the tap.
+* The down comparator also keeps the held node on its mirror side. On the output side, the
+* gate-drain capacitance of the pair times the stage's gain would load the held node with
+* picofarads near the trip, and each swing of the output would kick it by several mV.
 Xdown_tail down_common ibias down_tail_switch vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as up_tail
 Xdown_tail_switch down_tail_switch auto_v vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
-Xdown_level_a down_mirror down_level down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_held_a
-Xdown_held_a down_out held down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ common centroid with down_level
-Xdown_held_b down_out held down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as down_held_a
-Xdown_level_b down_mirror down_level down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_held_a
-Xdown_level_c down_mirror down_level down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_held_a
-Xdown_held_c down_out held down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as down_held_a
-Xdown_held_d down_out held down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as down_held_a
-Xdown_level_d down_mirror down_level down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_held_a
+Xdown_held_a down_mirror held down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_held_a
+Xdown_level_a down_out down_level down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ common centroid with down_held
+Xdown_level_b down_out down_level down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as down_level_a
+Xdown_held_b down_mirror held down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_held_a
+Xdown_held_c down_mirror held down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_held_a
+Xdown_level_c down_out down_level down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as down_level_a
+Xdown_level_d down_out down_level down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as down_level_a
+Xdown_held_d down_mirror held down_common vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as up_held_a
 Xdown_mirror down_mirror down_mirror avin avin sky130_fd_pr__pfet_g5v0d10v5 w=72 l=8 nf=6 ad=10.08 as=13.68 pd=73.68 ps=98.28 $ same as up_mirror
 Xdown_load down_out down_mirror avin avin sky130_fd_pr__pfet_g5v0d10v5 w=72 l=8 nf=6 ad=10.08 as=13.68 pd=73.68 ps=98.28 $ same as up_mirror
 Xdown_reset down_out auto_v avin avin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as up_reset
 Xdown_gain_p down_high down_out avin avin sky130_fd_pr__pfet_g5v0d10v5 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as up_gain_p
 Xdown_gain_n down_high ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as up_gain_n
+* down_high is high while the held node is below the tap, so one inverter turns it round.
+Xdown_invert_n down_decision down_high vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one nand gate
+Xdown_invert_p down_decision down_high avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as down_invert_n
 
 * output gating, nand3 of the decision, auto_v and the code
 * up is held low at code 111 and down at code 001, where the selection has no step to take.
@@ -237,10 +241,10 @@ Xup_gate_nc up_gate_s2 code7_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf
 Xup_gate_pa up_b up_high avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ edges not critical
 Xup_gate_pb up_b auto_v avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as up_gate_pa
 Xup_gate_pc up_b code7_b avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as up_gate_pa
-Xdown_gate_na down_b down_high down_gate_s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as up_gate_na
+Xdown_gate_na down_b down_decision down_gate_s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as up_gate_na
 Xdown_gate_nb down_gate_s1 auto_v down_gate_s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as up_gate_na
 Xdown_gate_nc down_gate_s2 code1_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as up_gate_na
-Xdown_gate_pa down_b down_high avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as up_gate_pa
+Xdown_gate_pa down_b down_decision avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as up_gate_pa
 Xdown_gate_pb down_b auto_v avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as up_gate_pa
 Xdown_gate_pc down_b code1_b avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as up_gate_pa
 

@@ -26,14 +26,14 @@ NMOS += ["reference_switch", "offset_switch", "offset",
          "up_held_c", "up_level_c", "up_level_d", "up_held_d", "dummy",
          "down_tail_switch", "down_tail", "dummy", "down_level_a", "down_held_a", "down_held_b",
          "down_level_b", "down_level_c", "down_held_c", "down_held_d", "down_level_d", "dummy",
-         "up_gain_n", "down_gain_n", "up_gate_na", "up_gate_nb", "up_gate_nc",
+         "up_gain_n", "down_gain_n", "down_invert_n", "up_gate_na", "up_gate_nb", "up_gate_nc",
          "down_gate_na", "down_gate_nb", "down_gate_nc", "up_n", "down_n", "hold"]
 PMOS = ["switch", "switch_dummy", "sample_pa", "sample_pb", "sample_p", "settle_up", "settled_p",
         "bit0_p", "bit1_p", "bit2_p"]
 PMOS += [f"code{k}_p{s}" for k in range(1, 8) for s in "abc"]
 PMOS += [f"up_select{k}" for k in range(1, 8)] + [f"down_select{k}" for k in range(1, 8)]
 PMOS += ["up_mirror", "up_load", "up_reset", "down_mirror", "down_load", "down_reset",
-         "up_gain_p", "down_gain_p", "up_gate_pa", "up_gate_pb", "up_gate_pc",
+         "up_gain_p", "down_gain_p", "down_invert_p", "up_gate_pa", "up_gate_pb", "up_gate_pc",
          "down_gate_pa", "down_gate_pb", "down_gate_pc"]
 VDDL_PMOS = ["up_p", "down_p"]
 
