@@ -49,8 +49,10 @@ Cphase_nb phase_nb 0 0.25p
 
 * dp as the stage makes it
 * Each dp is a kit PMOS and NMOS pair switched by the phases through inverters, like the
-* drivers, and the PMOS source is a rail at pvin less the drop. With no load current dp equals
-* that rail in the PMOS interval, falls to vss in the NMOS interval and floats in the dead times.
+* drivers, and the PMOS source is a rail at pvin less the drop. A 100 uA sink stands for the
+* inductor's current, so that dp sits a few mV below the rail in the PMOS interval, near vss in
+* the NMOS interval, and falls in the dead times. Without it dp floated about 0.5 V above pvin in
+* the dead times, which the stage never does while its current is positive.
 Xdrive_p_n gate_p phase_p 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdrive_p_p gate_p phase_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xdrive_n_n gate_n phase_nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -58,11 +60,13 @@ Xdrive_n_p gate_n phase_nb avin avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1
 Vtop_one rail_one_source 0 pwl(0 {vdd - plan_up + span} {t_hold} {vdd - plan_up + span} {t_turn} {vdd - plan_up - reach}
 + {t_end} {vdd - plan_up + reach})
 Rtop_one rail_one_source rail_one 10
+Iload_one dp_one 0 100u
 Xpower_one_p dp_one gate_p rail_one avin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.6 as=11.6 pd=42.24 ps=61.32
 Xpower_one_n dp_one gate_n 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.8 as=5.8 pd=20.56 ps=41.16
 Vtop_seven rail_seven_source 0 pwl(0 {vdd - plan_down - span} {t_hold} {vdd - plan_down - span} {t_turn} {vdd - plan_down + reach}
 + {t_end} {vdd - plan_down - reach})
 Rtop_seven rail_seven_source rail_seven 10
+Iload_seven dp_seven 0 100u
 Xpower_seven_p dp_seven gate_p rail_seven avin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.6 as=11.6 pd=42.24 ps=61.32
 Xpower_seven_n dp_seven gate_n 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.8 as=5.8 pd=20.56 ps=41.16
 
@@ -97,13 +101,16 @@ run
 let half = v(vddl)[0]/2
 let pvin_v = v(pvin)[0]
 
-* held node's error at the end of period 20, the worse of the two copies
+* held node's error at the end of period 20 against dp just before the sampler opens, the
+* worse of the two copies
+let duty = 1.8/pvin_v + 0.02
+let sampled_at = 19*250n + duty*250n - 10n
 meas tran held_one find v(xone.held) at=5u
-meas tran rail_one_v find v(rail_one) at=5u
+meas tran dp_one_v find v(dp_one) at=$&sampled_at
 meas tran held_seven find v(xseven.held) at=5u
-meas tran rail_seven_v find v(rail_seven) at=5u
-let error_one = (held_one - rail_one_v)*1000
-let error_seven = (held_seven - rail_seven_v)*1000
+meas tran dp_seven_v find v(dp_seven) at=$&sampled_at
+let error_one = (held_one - dp_one_v)*1000
+let error_seven = (held_seven - dp_seven_v)*1000
 print error_one error_seven
 let held_error_mv = abs(error_one)
 if abs(error_seven) > abs(error_one)
@@ -157,8 +164,8 @@ print current_ua
 
 * static current with auto low, read in the NMOS interval of period 20 once the sampler's edges
 * have passed, so that only the comparators and the strings could draw
-let quiet_from = 19*250n + 160n
-let quiet_to = 19*250n + 240n
+let quiet_from = 19*250n + duty*250n + 40n
+let quiet_to = 20*250n - 5n
 meas tran current_idle avg i(Vsense_idle) from=$&quiet_from to=$&quiet_to
 meas tran string_idle avg i(Vstring_idle) from=$&quiet_from to=$&quiet_to
 let idle_current_ua = abs(current_idle + string_idle)*1e6
