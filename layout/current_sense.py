@@ -6,7 +6,7 @@ import re
 import gdstk
 
 from drawing import (
-    LI, LICON, M1, M2, M3, MCON, NPC, POLY, PSDM, RISER_PAD, ROOT, VIA_PAD, WELL_SPACE, DeviceRow,
+    LI, LICON, M1, M2, M3, MCON, NPC, POLY, PSDM, RISER_PAD, RISER_SPACE, ROOT, VIA_PAD, WELL_SPACE, DeviceRow,
     channel_gap, cut_array, hvi_over, place_risers, port_label, rect, via_stack)
 
 # Poly resistor marker and precision resistor implant
@@ -315,6 +315,11 @@ def draw():
     joined = {net: (min(n_nets[net][0], p_nets[net][0]), max(n_nets[net][1], p_nets[net][1]))
               for net in shared}
 
+    # A riser can land outside its net's stubs when others crowd the middle, so the tracks are
+    # packed with the risers where place_risers will put them.
+    for net, x in riser_positions(scratch_n, scratch_p, shared, bank.drop_x.values()).items():
+        widen(joined, net, x)
+
     # ibias has a line of its own with an empty one beside it, as in vasseg_zcd. held and sampled
     # keep an empty line from the switching tracks, because 0.1 fF from sample_b to sampled moves
     # the held node by about 1 mV at 4.2 V.
@@ -357,6 +362,22 @@ def draw():
     port_label(cell, *nrow.segments[0]["rail_box"], "vss", "m1")
     hvi_over(cell)
     return cell
+
+
+def riser_positions(lower, upper, nets, taken):
+    """The x of each net's riser, found as place_risers finds it."""
+    placed = list(taken)
+    where = {}
+    for net in nets:
+        a, b = lower.channel_span(net), upper.channel_span(net)
+        middle = (max(a[0], b[0]) + min(a[1], b[1])) / 2
+        for step in range(2000):
+            x = round((middle + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1)) * 200) / 200
+            if all(abs(x - p) >= RISER_SPACE for p in placed):
+                break
+        placed.append(x)
+        where[net] = x
+    return where
 
 
 def strips_nets(strips):
