@@ -6,7 +6,7 @@ Vasseg current sense bench
 .include ../cells/vasseg_isense.spice
 
 * Two copies of the sense run at codes 001 and 111, each on its own dp. For 20 periods each dp
-* holds the planned level less 5 mV of drop (001) or plus 5 mV (111), from a hold preset to that
+* holds the planned level less 10 mV of drop (001) or plus 10 mV (111), from a hold preset to that
 * level, and the held node's error is read at the end. Then the drop ramps at 0.25 mV a period
 * through the one trip level that the code has, up at 001 and down at 111, to 15 mV past the
 * plan, and back to 15 mV short of it. A third copy with auto low shares the first dp.
@@ -15,11 +15,11 @@ Vasseg current sense bench
 .param vstar={vdd <= 3.6 ? 30.5m + (vdd - 2.7)*7.1m/0.9 : 37.6m + (vdd - 3.6)*4.9m/0.6}
 .param plan_up={1.1*vstar*sqrt(2)}
 .param plan_down={vstar*sqrt(6/7)/1.1}
-.param span=5m reach=15m
+.param span=10m reach=15m
 
 * timing
 .param period=250n duty={1.8/vdd + 0.02}
-.param t_hold={20*period} t_turn={100*period} t_end={220*period}
+.param t_hold={20*period} t_turn={120*period} t_end={240*period}
 
 * supplies
 * Each sense has its own avin and pvin sources, so that its current can be read alone.
@@ -49,10 +49,9 @@ Cphase_nb phase_nb 0 0.25p
 
 * dp as the stage makes it
 * Each dp is a kit PMOS and NMOS pair switched by the phases through inverters, like the
-* drivers, and the PMOS source is a rail at pvin less the drop. A 100 uA sink stands for the
-* inductor's current, so that dp sits a few mV below the rail in the PMOS interval, near vss in
-* the NMOS interval, and falls in the dead times. Without it dp floated about 0.5 V above pvin in
-* the dead times, which the stage never does while its current is positive.
+* drivers, and the PMOS source is a rail at pvin less the drop. A 10 uA sink stands for the
+* inductor's current, so that dp falls in the dead times as in the stage, where without it dp
+* floated about 0.5 V above pvin. It adds about 1.6 mV of drop across the bench PMOS at tt.
 Xdrive_p_n gate_p phase_p 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdrive_p_p gate_p phase_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xdrive_n_n gate_n phase_nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,13 +59,13 @@ Xdrive_n_p gate_n phase_nb avin avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1
 Vtop_one rail_one_source 0 pwl(0 {vdd - plan_up + span} {t_hold} {vdd - plan_up + span} {t_turn} {vdd - plan_up - reach}
 + {t_end} {vdd - plan_up + reach})
 Rtop_one rail_one_source rail_one 10
-Iload_one dp_one 0 100u
+Iload_one dp_one 0 10u
 Xpower_one_p dp_one gate_p rail_one avin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.6 as=11.6 pd=42.24 ps=61.32
 Xpower_one_n dp_one gate_n 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.8 as=5.8 pd=20.56 ps=41.16
 Vtop_seven rail_seven_source 0 pwl(0 {vdd - plan_down - span} {t_hold} {vdd - plan_down - span} {t_turn} {vdd - plan_down + reach}
 + {t_end} {vdd - plan_down - reach})
 Rtop_seven rail_seven_source rail_seven 10
-Iload_seven dp_seven 0 100u
+Iload_seven dp_seven 0 10u
 Xpower_seven_p dp_seven gate_p rail_seven avin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.6 as=11.6 pd=42.24 ps=61.32
 Xpower_seven_n dp_seven gate_n 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.8 as=5.8 pd=20.56 ps=41.16
 
@@ -85,10 +84,11 @@ Xload_down_one down_one 0 0 vddl vddl buffered_down_one sky130_fd_sc_hd__buf_2
 Xload_up_seven up_seven 0 0 vddl vddl buffered_up_seven sky130_fd_sc_hd__buf_2
 Xload_down_seven down_seven 0 0 vddl vddl buffered_down_seven sky130_fd_sc_hd__buf_2
 
-* The holds start at their dp level, so that the error after 20 periods is what the held
+* The holds start near their dp level, so that the error after 20 periods is what the held
 * node's own charge leaves, and the slower settling from any other start is not counted.
-.ic v(ibias)=1.2 v(xone.held)={vdd - plan_up + span} v(xseven.held)={vdd - plan_down - span}
-+ v(xidle.held)={vdd - plan_up + span}
+.param sink_drop=1.6m
+.ic v(ibias)=1.2 v(xone.held)={vdd - plan_up + span - sink_drop}
++ v(xseven.held)={vdd - plan_down - span - sink_drop} v(xidle.held)={vdd - plan_up + span - sink_drop}
 
 .save v(vddl) v(pvin) v(pwm_v) v(phase_p) v(dp_one) v(dp_seven) v(rail_one) v(rail_seven)
 + v(xone.held) v(xseven.held) v(up_one) v(down_one) v(up_seven) v(down_seven)
@@ -101,17 +101,20 @@ run
 let half = v(vddl)[0]/2
 let pvin_v = v(pvin)[0]
 
-* held node's error at the end of period 20 against dp just before the sampler opens, the
-* worse of the two copies
+* held node's error, its mean over period 20 against dp just before the sampler opens, the worse
+* of the two copies. The comparators are far slower than a period, so they see the mean, and the
+* ripple of a few mV that the edges couple in is printed apart.
 let duty = 1.8/pvin_v + 0.02
 let sampled_at = 19*250n + duty*250n - 10n
-meas tran held_one find v(xone.held) at=5u
+meas tran held_one avg v(xone.held) from=4.75u to=5u
 meas tran dp_one_v find v(dp_one) at=$&sampled_at
-meas tran held_seven find v(xseven.held) at=5u
+meas tran held_seven avg v(xseven.held) from=4.75u to=5u
 meas tran dp_seven_v find v(dp_seven) at=$&sampled_at
+meas tran ripple_one pp v(xone.held) from=4.75u to=5u
+let held_ripple_mv = ripple_one*1000
 let error_one = (held_one - dp_one_v)*1000
 let error_seven = (held_seven - dp_seven_v)*1000
-print error_one error_seven
+print error_one error_seven held_ripple_mv
 let held_error_mv = abs(error_one)
 if abs(error_seven) > abs(error_one)
   let held_error_mv = abs(error_seven)
@@ -147,8 +150,8 @@ let down_error_mv = down_trip_mv - vstar*sqrt(6/7)/1.1
 print up_error_mv down_error_mv
 
 * the outputs that the code holds low stay low
-meas tran down_one_max max v(down_one) from=5u to=55u
-meas tran up_seven_max max v(up_seven) from=5u to=55u
+meas tran down_one_max max v(down_one) from=5u to=60u
+meas tran up_seven_max max v(up_seven) from=5u to=60u
 let held_low_v = down_one_max
 if up_seven_max > down_one_max
   let held_low_v = up_seven_max

@@ -28,13 +28,17 @@ Xsample_p sample sample_b avin avin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 
 * charge match what the half-width dummy takes back.
 Xswitch dp sample_b sampled avin sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.85 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the dummy wide, about 10 kohm
 Xswitch_dummy sampled sample sampled avin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the switch, drain and source shorted
-* Five strips of 30 kohm. With the 2 pF hold and about 1.5 pF of comparator gates, 150 kohm
-* gives a time constant of about 5 periods of the PMOS interval.
+* ten strips of 30 kohm, 300 kohm on the 2 pF hold, so about 5 periods of the PMOS interval
 Xsample_1 sampled sample_1 vss sky130_fd_pr__res_high_po_0p35 l=29.2
 Xsample_2 sample_1 sample_2 vss sky130_fd_pr__res_high_po_0p35 l=29.2
 Xsample_3 sample_2 sample_3 vss sky130_fd_pr__res_high_po_0p35 l=29.2
 Xsample_4 sample_3 sample_4 vss sky130_fd_pr__res_high_po_0p35 l=29.2
-Xsample_5 sample_4 held vss sky130_fd_pr__res_high_po_0p35 l=29.2
+Xsample_5 sample_4 sample_5 vss sky130_fd_pr__res_high_po_0p35 l=29.2
+Xsample_6 sample_5 sample_6 vss sky130_fd_pr__res_high_po_0p35 l=29.2
+Xsample_7 sample_6 sample_7 vss sky130_fd_pr__res_high_po_0p35 l=29.2
+Xsample_8 sample_7 sample_8 vss sky130_fd_pr__res_high_po_0p35 l=29.2
+Xsample_9 sample_8 sample_9 vss sky130_fd_pr__res_high_po_0p35 l=29.2
+Xsample_10 sample_9 held vss sky130_fd_pr__res_high_po_0p35 l=29.2
 Xhold vss held vss vss sky130_fd_pr__nfet_g5v0d10v5 w=66 l=10 nf=6 ad=9.24 as=12.54 pd=67.68 ps=90.28 $ 660 um2, 2 pF in inversion with the comparator gates
 
 * code decoder

@@ -58,7 +58,7 @@ LEVEL_PITCH = 0.6
 # The strips left to right. The sampler sits over the switch, then the down and up strings
 # alternate strip by strip, so that a gradient across the bank moves both strings alike, and the
 # reference strips close the bank.
-SAMPLER = [f"sample_{k}" for k in range(1, 6)]
+SAMPLER = [f"sample_{k}" for k in range(1, 11)]
 DOWN_STRING = ["down2_1", "down2_2", "down2_3", "down2_4", "down3", "down4", "down5", "down6", "down7"]
 UP_STRING = ["up6_1", "up6_2", "up5", "up4", "up3", "up2", "up1_1", "up1_2", "shunt"]
 REFERENCE = [f"reference_{k}" for k in range(1, 44)]
