@@ -774,3 +774,183 @@ Stand-in shifter at 4.2 V
    The bench first drove its avin inverter pairs from the kit buffer on vlogic. At ff_hot,
    1.98 V into a 4.2 V inverter does not turn its PMOS off, so phase_nb never fell. The
    stand-ins now take a source at vdd through 1 kohm, as in ``benches/dtg.sp``.
+
+Current sense
+-------------
+
+``vasseg_isense`` reads the PMOS array's drop for automatic selection. A PMOS switch samples dp
+onto a hold during the PMOS interval, two comparators compare the held node with taps of two
+resistor strings near pvin, and their decisions come to vddl as up and down.
+
+The sampler closes once a starved ramp from phase_p has run for about 20 ns at tt on ibias, so
+that the PMOS gates are on and dp has settled, and it opens on the fall of pwm_v, which leads
+phase_p. The switch is a PMOS of 0.84/0.85 um with a half-width dummy on the held side, and ten
+res_high_po_0p35 strips of 30 kohm sit between it and the hold, so that only a small share of
+the switch's charge reaches the hold. The hold is a 660 um2 NMOS gate of about 1.9 pF, and the
+comparators' gates add to it.
+
+One current runs from pvin through the down string, the up string and a 1.2 Mohm reference
+string to vss, so that every tap is pvin less a level. A shunt strip carries most of it past the
+strings. Vin over the reference sets the part of the levels that grows with Vin, and a 0.6 uA
+sink from ibias at the bottom of the strings adds a fixed part, because V* rises more slowly
+than Vin (30.5 to 42.5 mV while Vin goes from 2.7 to 4.2 V). Every strip is the same kit type,
+so the levels track each other. Each code's NAND3 of en0..en2 selects one tap for each
+comparator through a PMOS switch, since the taps sit within 70 mV of pvin.
+
+Each comparator is an NMOS pair of 576 um2 a side with a PMOS mirror load, on a 0.5 uA tail in
+weak inversion, followed by a PMOS gain stage. The held node drives the mirror side of both
+comparators and the tap drives the output side. The down comparator's decision is turned round
+by one inverter. A NAND3 with auto_v and the code holds up low at code 111 and down low at code
+001, and a g5v0d10v5 inverter on vddl brings each decision down. With auto low the tails, the
+reference string and the ibias sink are switched off and each output node is held at avin, while
+the sampler keeps running.
+
+In the layout the cell has two device rows with a bank of strips above them. Each comparator's
+input pair is split in four and drawn common-centroid between two dummies. The down and up
+strings alternate strip by strip, and the hold capacitor closes the NMOS row at the far end from
+the sampler. held and sampled each have an empty track line beside them.
+
+Bench and figures
+~~~~~~~~~~~~~~~~~
+
+``benches/isense.sp`` drives two copies from the real generator, each on its own dp made by a
+kit PMOS and NMOS pair switched by the phases. The PMOS source is a rail at pvin less the drop,
+behind 10 ohm, and a 10 uA sink stands for the inductor. Code 001 reads up and code 111 reads
+down. Each hold is preset to its dp level, dp stays 10 mV short of the planned level for 20
+periods, and the mean of the held node over period 20 is compared with dp. The drop then ramps
+at 0.25 mV a period to 15 mV past the planned level and back to 15 mV short of it. The trip is
+the mean of the held node's drop at the crossing on the way out and on the way back. A third
+copy with auto low shares the first dp and gives the static current.
+
+The drawn cell passes DRC and LVS. ``signoff run signoff/vasseg_isense.toml`` on branch isense
+at 3defbd9 gives on the extracted cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Up trip at 001, less V_up(1) (mV)
+     - Down trip at 111, less V_dn(7) (mV)
+     - Held error (mV)
+     - Held ripple (mV)
+     - Current, auto high (uA)
+     - Static current, auto low (uA)
+   * - tt
+     - +1.27
+     - +0.48
+     - 0.50
+     - 2.11
+     - 7.10
+     - 0.0013
+   * - ss_hot
+     - +1.83
+     - +1.14
+     - 0.57
+     - 1.60
+     - 4.89
+     - 0.0067
+   * - ff_hot
+     - +2.25
+     - +0.64
+     - 1.34
+     - 2.54
+     - 9.69
+     - 0.017
+   * - ss_cold_passives_low
+     - -1.25
+     - -1.15
+     - 0.02
+     - 1.49
+     - 5.35
+     - 0.0002
+
+The limits are ±3 mV for both trips, 1 mV for the held error, 10 uA with auto high and 0.1 uA
+with auto low. Every row passes except the held error at ff_hot, which stands in
+``signoff/pending``. The held node's mean sits 0.5 mV above dp at tt and ss_hot and 1.3 mV above
+it at ff_hot, while the ripple that the edges couple in is 1.5 to 2.5 mV peak to peak. The
+current at ff_hot is close to its limit, because the string current grows with Vin.
+
+The plan's levels at each corner's Vin are V_up(1) = 47.45, 58.49 and 66.11 mV and V_dn(7) =
+25.67, 31.65 and 35.77 mV at 2.7, 3.6 and 4.2 V, from the typical V*.
+
+The comparators take time to swing on the slow ramp. The lag, half the difference between the
+two crossings, is 5.2 to 6.5 mV at every corner. The mean of the two crossings cancels the lag
+only as far as both directions swing alike. A scratch DC sweep of dp with the sampler held
+closed gives the static trips, which do not depend on the capacitance-only extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Up trip at 001 (mV)
+     - Down trip at 111 (mV)
+   * - tt
+     - 60.15 (+1.66)
+     - 32.45 (+0.80)
+   * - ss_hot
+     - 49.35 (+1.90)
+     - 26.55 (+0.88)
+   * - ff_hot
+     - 68.35 (+2.24)
+     - 36.85 (+1.08)
+   * - ss_cold_passives_low
+     - 45.15 (-2.30)
+     - 24.35 (-1.32)
+
+In the same DC deck, 20 samples of the kit's mismatch models (seeds 1 to 20, tt, 3.6 V) give one
+sigma of 0.99 mV for the up trip and 0.76 mV for the down trip. That spread holds the strings
+and the sink as well as the pairs, so the pairs' own offset is at most that.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+Held node on the down comparator's output side
+   The first cell took the held node on the output side of the down comparator. Near the trip,
+   the pair's gate-drain capacitance times the first stage's gain loaded the held node, and each
+   swing of the output pulled it by several mV. In a scratch probe of the tt run of ``signoff
+   sim`` at 43d31ef, the held node at code 111 lagged its dp by 4.5 to 5.8 mV on the ramp
+   against 2.6 mV at code 001, and down had not released when the drop was 9 mV past the plan.
+   The held node now drives the mirror side of both comparators, with one inverter after the
+   down comparator's gain stage. The level taps now take that kick, about 1 mV at the crossing
+   in a later probe, and their strings restore them.
+
+Ramp too short for the return crossing
+   The ramp first went 8 mV past the plan and 9 mV back. The comparators' lag of 4 to 7 mV and
+   the hold's own lag left the return crossing outside the run at tt. The ramp now starts 10 mV
+   short of the plan and reaches 15 mV on either side.
+
+Up trip low at the cold crossing
+   With a 0.56 uA sink the static up trip at ss_cold_passives_low was 44.35 mV in the scratch DC
+   deck, 3.10 mV under V_up(1). That crossing has the lowest fixed part, because the resistors
+   are low and the slow mirror gives less current. A 0.6 uA sink raised the up trips by 0.8 to
+   1.1 mV and brought that one to -2.30 mV, with ff_hot at +2.24 mV.
+
+Held error at ff_hot
+   In ``signoff run`` at b56b54b the held node ended period 20 1.005 mV above the rail, which dp
+   then equalled, at ff_hot (0.07 to 0.38 mV at the other corners). dp floated about 0.5 V above
+   pvin in the dead times, because the bench had no current in dp, which the stage never does
+   while its current is positive. The bench now sinks 10 uA from dp, and the figure is the mean
+   over the period, because the comparators respond to the mean and the edges couple a ripple of
+   a few mV into the held node. At 3defbd9 it reads 1.34 mV at ff_hot, so the floating dp was
+   not the cause. The share that grows at 125 C with fast devices has not been traced, and the
+   row stands in ``signoff/pending``.
+
+Shorter hold time constant
+   On the ramp the hold follows dp with a time constant of about 10 periods, against the plan's
+   5, because the comparators' gates add to the 1.9 pF hold. The lag on the ramp implies about
+   3.5 pF in all. Five strips (150 kohm) were tried at 1bfab97, with a 100 uA sink in the bench.
+   A scratch probe of that tt run showed about 6 mV of ripple on the held node, against 2.2 mV
+   with ten strips and no sink, and a mean 1.1 to 2.5 mV under dp. The sink and the layout
+   changed with the resistor, so the causes were not separated. The sink also gave 17 mV of drop
+   across the bench PMOS and moved every ramp off its trip, so no trip was read. The sampler is
+   back at ten strips, so the logic's count K must cover about 30 periods of settling, not 16.
+
+Idle current read across the sampler's edge
+   The idle current first read 2.09 and 1.95 uA at ss_hot and ss_cold_passives_low, because at
+   2.7 V the PMOS interval lasts 172 ns and the fixed window from 160 to 240 ns took in the
+   sampler's opening. The window now starts 40 ns after pwm falls at the corner's duty.
+
+Track lines crossed by risers
+   With five strips the layout script stopped on two nets sharing a track line, because a riser
+   pushed aside by its neighbours landed outside its net's stubs. The tracks are now packed with
+   each riser where it will land. The ten-strip layout is the same as before.
