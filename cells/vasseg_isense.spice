@@ -3,7 +3,7 @@
 .subckt vasseg_isense dp pvin pwm_v phase_p en0 en1 en2 auto_v ibias up down vddl avin vss
 
 * settling delay
-* The sampler closes about 10 ns after phase_p rises, once the PMOS gates are on and dp has
+* The sampler closes about 20 ns after phase_p rises, once the PMOS gates are on and dp has
 * settled. A starved ramp as in vasseg_zcd's blanking keeps that delay on ibias, not on Vin.
 Xsettle_up ramp phase_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset
 Xsettle_down ramp phase_p settle_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
@@ -28,7 +28,8 @@ Xsample_p sample sample_b avin avin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 
 * charge match what the half-width dummy takes back.
 Xswitch dp sample_b sampled avin sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.85 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the dummy wide, about 10 kohm
 Xswitch_dummy sampled sample sampled avin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the switch, drain and source shorted
-* ten strips of 30 kohm, 300 kohm on the 2 pF hold, so about 5 periods of the PMOS interval
+* Ten strips of 30 kohm, 300 kohm on the 2 pF hold. The comparators' gates add about as much
+* again, so the hold settles with a time constant of about 10 periods.
 Xsample_1 sampled sample_1 vss sky130_fd_pr__res_high_po_0p35 l=29.2
 Xsample_2 sample_1 sample_2 vss sky130_fd_pr__res_high_po_0p35 l=29.2
 Xsample_3 sample_2 sample_3 vss sky130_fd_pr__res_high_po_0p35 l=29.2

@@ -901,8 +901,8 @@ In the same DC deck, 20 samples of the kit's mismatch models (seeds 1 to 20, tt,
 sigma of 0.99 mV for the up trip and 0.76 mV for the down trip. That spread holds the strings
 and the sink as well as the pairs, so the pairs' own offset is at most that.
 
-Failures and fixes
-~~~~~~~~~~~~~~~~~~
+Failures and attempts
+~~~~~~~~~~~~~~~~~~~~~
 
 Held node on the down comparator's output side
    The first cell took the held node on the output side of the down comparator. Near the trip,
