@@ -122,20 +122,20 @@ end
 print held_error_mv
 
 * trip drops, read on the held node when the output crosses half of vddl
-* The comparators take up to 20 periods to swing on this ramp, so each trip is the mean of the
+* The comparators take 20 to 30 periods to swing on this ramp, so each trip is the mean of the
 * crossing on the way out and the one on the way back, where most of that lag cancels.
 meas tran t_up_rise when v(up_one)=$&half rise=1 td=5u
 meas tran t_up_fall when v(up_one)=$&half fall=1 td=$&t_up_rise
 meas tran held_up_rise find v(xone.held) at=$&t_up_rise
 meas tran held_up_fall find v(xone.held) at=$&t_up_fall
 let up_trip_mv = (pvin_v - (held_up_rise + held_up_fall)/2)*1000
-let up_lag_mv = (held_up_rise - held_up_fall)*500
+let up_lag_mv = (held_up_fall - held_up_rise)*500
 meas tran t_down_rise when v(down_seven)=$&half rise=1 td=5u
 meas tran t_down_fall when v(down_seven)=$&half fall=1 td=$&t_down_rise
 meas tran held_down_rise find v(xseven.held) at=$&t_down_rise
 meas tran held_down_fall find v(xseven.held) at=$&t_down_fall
 let down_trip_mv = (pvin_v - (held_down_rise + held_down_fall)/2)*1000
-let down_lag_mv = (held_down_fall - held_down_rise)*500
+let down_lag_mv = (held_down_rise - held_down_fall)*500
 print up_trip_mv down_trip_mv up_lag_mv down_lag_mv
 
 * against the plan at this corner's Vin
