@@ -5,11 +5,12 @@ Vasseg current sense bench
 .include ../cells/vasseg_dtg.spice
 .include ../cells/vasseg_isense.spice
 
-* Two copies of the sense run at codes 001 and 111, each on its own dp. For 20 periods each dp
-* holds the planned level less 10 mV of drop (001) or plus 10 mV (111), from a hold preset to that
-* level, and the held node's error is read at the end. Then the drop ramps at 0.25 mV a period
-* through the one trip level that the code has, up at 001 and down at 111, to 15 mV past the
-* plan, and back to 15 mV short of it. A third copy with auto low shares the first dp.
+* Two copies of the sense run at codes 001 and 111, each on its own dp, and a third at code 001
+* with auto low shares the first dp. For 20 periods each dp holds the planned level less 10 mV
+* of drop (001) or plus 10 mV (111), from a hold preset to that level, and the held node's error
+* and the currents are read at the end. Then pwm is held high, so that the sampler stays closed
+* and the held node follows dp, and each rail is swept through the one trip level that the
+* code has, up at 001 and down at 111, out to 15 mV past the plan and back.
 
 * Planned levels, V* from the typical figures at 2.7, 3.6 and 4.2 V
 .param vstar={vdd <= 3.6 ? 30.5m + (vdd - 2.7)*7.1m/0.9 : 37.6m + (vdd - 3.6)*4.9m/0.6}
@@ -19,7 +20,7 @@ Vasseg current sense bench
 
 * timing
 .param period=250n duty={1.8/vdd + 0.02}
-.param t_hold={20*period} t_turn={120*period} t_end={240*period}
+.param t_end={20*period}
 
 * supplies
 * Each sense has its own avin and pvin sources, so that its current can be read alone.
@@ -56,14 +57,12 @@ Xdrive_p_n gate_p phase_p 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.1
 Xdrive_p_p gate_p phase_p avin avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xdrive_n_n gate_n phase_nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdrive_n_p gate_n phase_nb avin avin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vtop_one rail_one_source 0 pwl(0 {vdd - plan_up + span} {t_hold} {vdd - plan_up + span} {t_turn} {vdd - plan_up - reach}
-+ {t_end} {vdd - plan_up + reach})
+Vtop_one rail_one_source 0 {vdd - plan_up + span}
 Rtop_one rail_one_source rail_one 10
 Iload_one dp_one 0 10u
 Xpower_one_p dp_one gate_p rail_one avin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.6 as=11.6 pd=42.24 ps=61.32
 Xpower_one_n dp_one gate_n 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.8 as=5.8 pd=20.56 ps=41.16
-Vtop_seven rail_seven_source 0 pwl(0 {vdd - plan_down - span} {t_hold} {vdd - plan_down - span} {t_turn} {vdd - plan_down + reach}
-+ {t_end} {vdd - plan_down - reach})
+Vtop_seven rail_seven_source 0 {vdd - plan_down - span}
 Rtop_seven rail_seven_source rail_seven 10
 Iload_seven dp_seven 0 10u
 Xpower_seven_p dp_seven gate_p rail_seven avin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.6 as=11.6 pd=42.24 ps=61.32
@@ -91,15 +90,22 @@ Xload_down_seven down_seven 0 0 vddl vddl buffered_down_seven sky130_fd_sc_hd__b
 + v(xseven.held)={vdd - plan_down - span - sink_drop} v(xidle.held)={vdd - plan_up + span - sink_drop}
 
 .save v(vddl) v(pvin) v(pwm_v) v(phase_p) v(dp_one) v(dp_seven) v(rail_one) v(rail_seven)
++ v(rail_one_source) v(rail_seven_source)
 + v(xone.held) v(xseven.held) v(up_one) v(down_one) v(up_seven) v(down_seven)
 + i(Vsense_one) i(Vsense_seven) i(Vstring_one) i(Vsense_idle) i(Vstring_idle)
 .option method=gear
 .tran 0.2n {t_end} 0 2n
 
 .control
+set num_threads=1
 run
 let half = v(vddl)[0]/2
 let pvin_v = v(pvin)[0]
+if pvin_v < 3.6
+  let vstar_v = 30.5m + (pvin_v - 2.7)*7.1m/0.9
+else
+  let vstar_v = 37.6m + (pvin_v - 3.6)*4.9m/0.6
+end
 
 * held node's error, its mean over period 20 against dp just before the sampler opens, the worse
 * of the two copies. The comparators are far slower than a period, so they see the mean, and the
@@ -121,43 +127,6 @@ if abs(error_seven) > abs(error_one)
 end
 print held_error_mv
 
-* trip drops, read on the held node when the output crosses half of vddl
-* The comparators take 20 to 30 periods to swing on this ramp, so each trip is the mean of the
-* crossing on the way out and the one on the way back, where most of that lag cancels.
-meas tran t_up_rise when v(up_one)=$&half rise=1 td=5u
-meas tran t_up_fall when v(up_one)=$&half fall=1 td=$&t_up_rise
-meas tran held_up_rise find v(xone.held) at=$&t_up_rise
-meas tran held_up_fall find v(xone.held) at=$&t_up_fall
-let up_trip_mv = (pvin_v - (held_up_rise + held_up_fall)/2)*1000
-let up_lag_mv = (held_up_fall - held_up_rise)*500
-meas tran t_down_rise when v(down_seven)=$&half rise=1 td=5u
-meas tran t_down_fall when v(down_seven)=$&half fall=1 td=$&t_down_rise
-meas tran held_down_rise find v(xseven.held) at=$&t_down_rise
-meas tran held_down_fall find v(xseven.held) at=$&t_down_fall
-let down_trip_mv = (pvin_v - (held_down_rise + held_down_fall)/2)*1000
-let down_lag_mv = (held_down_rise - held_down_fall)*500
-print up_trip_mv down_trip_mv up_lag_mv down_lag_mv
-
-* against the plan at this corner's Vin
-let vstar = 37.6
-if pvin_v < 3.6
-  let vstar = 30.5 + (pvin_v - 2.7)*7.1/0.9
-else
-  let vstar = 37.6 + (pvin_v - 3.6)*4.9/0.6
-end
-let up_error_mv = up_trip_mv - 1.1*vstar*sqrt(2)
-let down_error_mv = down_trip_mv - vstar*sqrt(6/7)/1.1
-print up_error_mv down_error_mv
-
-* the outputs that the code holds low stay low
-meas tran down_one_max max v(down_one) from=5u to=60u
-meas tran up_seven_max max v(up_seven) from=5u to=60u
-let held_low_v = down_one_max
-if up_seven_max > down_one_max
-  let held_low_v = up_seven_max
-end
-print held_low_v
-
 * current from avin and pvin over periods 5 to 20, auto high at code 001
 let from = 5*250n
 meas tran current_one avg i(Vsense_one) from=$&from to=5u
@@ -173,6 +142,78 @@ meas tran current_idle avg i(Vsense_idle) from=$&quiet_from to=$&quiet_to
 meas tran string_idle avg i(Vstring_idle) from=$&quiet_from to=$&quiet_to
 let idle_current_ua = abs(current_idle + string_idle)*1e6
 print idle_current_ua
+
+* trip drops, read on the held node when the output crosses half of vddl
+* A DC sweep with the sampler closed takes the comparators' own lag out of the figure, which on
+* a ramp slow enough for the hold was 5 to 6.5 mV and cost 240 periods of run. The comparators
+* with nothing to do at the code leave nodes that float in DC, so every point needs gmin
+* stepping. So each rail is first swept in 0.5 mV steps over 25 mV, and then out and back in
+* 0.02 mV steps over 1.2 mV about that crossing. The trip is the mean of the two fine crossings.
+* Each sweep makes a new plot, so what is carried over is kept in variables.
+let plan_up_v = 1.1*vstar_v*sqrt(2)
+let plan_down_v = vstar_v*sqrt(6/7)/1.1
+let up_start = pvin_v - plan_up_v + 0.010
+let up_end = pvin_v - plan_up_v - 0.015
+let down_start = pvin_v - plan_down_v - 0.010
+let down_end = pvin_v - plan_down_v + 0.015
+set half = "$&half"
+set pvin_v = "$&pvin_v"
+set plan_up_v = "$&plan_up_v"
+set plan_down_v = "$&plan_down_v"
+set up_start = "$&up_start"
+set up_end = "$&up_end"
+set down_start = "$&down_start"
+set down_end = "$&down_end"
+alter @vpwm[pulse] = [ $pvin_v $pvin_v 0 0.5n 0.5n 100n 250n ]
+
+* up at code 001
+dc vtop_one $up_start $up_end -0.5m
+meas dc rail_up find v(rail_one_source) when v(up_one)=$half rise=1
+meas dc down_one_max max v(down_one)
+let fine_start = rail_up + 0.6m
+let fine_end = rail_up - 0.6m
+set down_one_max = "$&down_one_max"
+set fine_start = "$&fine_start"
+set fine_end = "$&fine_end"
+dc vtop_one $fine_start $fine_end -0.02m
+meas dc held_up_out find v(xone.held) when v(up_one)=$half rise=1
+set held_up_out = "$&held_up_out"
+dc vtop_one $fine_end $fine_start 0.02m
+meas dc held_up_back find v(xone.held) when v(up_one)=$half fall=1
+set held_up_back = "$&held_up_back"
+
+* down at code 111
+dc vtop_seven $down_start $down_end 0.5m
+meas dc rail_down find v(rail_seven_source) when v(down_seven)=$half rise=1
+meas dc up_seven_max max v(up_seven)
+let fine_start = rail_down - 0.6m
+let fine_end = rail_down + 0.6m
+set up_seven_max = "$&up_seven_max"
+set fine_start = "$&fine_start"
+set fine_end = "$&fine_end"
+dc vtop_seven $fine_start $fine_end 0.02m
+meas dc held_down_out find v(xseven.held) when v(down_seven)=$half rise=1
+set held_down_out = "$&held_down_out"
+dc vtop_seven $fine_end $fine_start -0.02m
+meas dc held_down_back find v(xseven.held) when v(down_seven)=$half fall=1
+
+let up_trip_mv = ($pvin_v - ($held_up_out + $held_up_back)/2)*1000
+let down_trip_mv = ($pvin_v - ($held_down_out + held_down_back)/2)*1000
+let up_hysteresis_mv = abs($held_up_back - $held_up_out)*1000
+let down_hysteresis_mv = abs(held_down_back - $held_down_out)*1000
+print up_trip_mv down_trip_mv up_hysteresis_mv down_hysteresis_mv
+
+* against the plan at this corner's Vin
+let up_error_mv = up_trip_mv - $plan_up_v*1000
+let down_error_mv = down_trip_mv - $plan_down_v*1000
+print up_error_mv down_error_mv
+
+* the outputs that the code holds low stay low
+let held_low_v = $down_one_max
+if $up_seven_max > $down_one_max
+  let held_low_v = $up_seven_max
+end
+print held_low_v
 .endc
 
 .end

@@ -1376,13 +1376,26 @@ Bench and figures
 kit PMOS and NMOS pair switched by the phases. The PMOS source is a rail at pvin less the drop,
 behind 10 ohm, and a 10 uA sink stands for the inductor. Code 001 reads up and code 111 reads
 down. Each hold is preset to its dp level, dp stays 10 mV short of the planned level for 20
-periods, and the mean of the held node over period 20 is compared with dp. The drop then ramps
-at 0.25 mV a period to 15 mV past the planned level and back to 15 mV short of it. The trip is
-the mean of the held node's drop at the crossing on the way out and on the way back. A third
-copy with auto low shares the first dp and gives the static current.
+periods, and the mean of the held node over period 20 is compared with dp. A third copy with
+auto low shares the first dp and gives the static current. Then pwm is held high, so that the
+sampler stays closed, and each rail is swept in DC through the one trip level that its code
+has. A coarse sweep in 0.5 mV steps finds the crossing, and two fine sweeps in 0.02 mV steps,
+out and back over 1.2 mV about it, give the trip as the mean of their crossings, read on the
+held node.
+
+The first version of the bench read the trips on a transient ramp of 0.25 mV a period, out to
+15 mV past the plan and back, because the hold must follow dp through the real sampler. That
+took 240 periods and about 10 minutes a corner, and the comparators' lag of 5 to 6.5 mV had to
+be cancelled by the mean of the two crossings. The hold's error is already judged after 20
+periods, so the trips do not need the ramp. The DC sweeps need gmin stepping at every point,
+because the comparators that the code leaves idle have floating nodes in DC, which is why the
+fine sweeps cover only 1.2 mV. At tt the whole run now takes about 1.5 minutes, and it gave
++1.39 mV for up and +0.66 mV for down against the ramp's +1.27 and +0.48 mV, with no hysteresis
+in either comparator (``signoff sim signoff/vasseg_isense.toml isense --corner tt``, extracted,
+outside CI). The table below is from the ramp version.
 
 The drawn cell passes DRC and LVS. ``signoff run signoff/vasseg_isense.toml`` on branch isense
-at 3defbd9 gives on the extracted cell:
+at 3defbd9, with the ramp, gives on the extracted cell:
 
 .. list-table::
    :header-rows: 1
