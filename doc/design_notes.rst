@@ -377,8 +377,10 @@ rose from 0.28 to 0.40 % at code 001, still well inside the 1 % guard, and the e
 moved by at most 0.011 points.
 
 buck_dcm drops from about 20 run-minutes to about 9, judged by its time points at tt, although
-it now runs two loads. All of these are estimates from one corner, and no whole run has been
-made with the changes.
+it now runs two loads. All of these are estimates from one corner. The first whole run with the
+changes, CI d03ffe3, also holds the rows and benches added with the scaled comparator and the
+current sense. There buck_dcm took 14.9 run-minutes on a busy machine, and the bench-time table
+in ``README.md`` gives the rest.
 
 We also tried a TMAX for the powerup bench, whose ``tran 10n`` holds all of its 70 us to 10 ns
 steps. The figure reads lower as the step grows, because its largest drive is a short peak.
@@ -639,6 +641,16 @@ Runs past their time-outs
    the rows failed and the zcd fault had nothing to catch. Each time-out of the modes' benches
    is now about twice the longest run of the two whole runs (zcd_pulse 2, buck_dcm 14 and pfm
    20 minutes).
+
+
+Whole run timed out on a shared machine
+   The whole run of a769149 ran while other simulations shared the machine, with a load of
+   about 15 on 8 cores. The buck at ss_cold passed its 24-minute time-out, lightload its 22
+   minutes and the drive-current bench its 2 minutes, against 14.4, 11.8 and 1.4 minutes in
+   CI e46c1e5, so the run failed. The unit's new bench, with real drivers on its phases, took
+   8.5 minutes against a 10-minute time-out. The drive-current bench now has 4 minutes and
+   unit_skew 20, and CI d03ffe3 then passed on a quiet machine. A time-out is no limit, and no
+   row changed with them.
 
 Supervisor gating for diode emulation
 -------------------------------------

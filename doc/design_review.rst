@@ -323,7 +323,9 @@ budget were then checked by hand calculation against the amended plan.
      - The comparator's delay is budgeted at the slowest ramp as well as at the fastest.
      - The zcd_pulse rows at codes 010 and 111 at every corner, the code-111 row of
        ``signoff/vasseg_zcd.toml``, and the mismatch spreads at codes 010 and 111 at
-       ss_hot and ss_cold in ``doc/design_notes.rst``.
+       ss_hot and ss_cold in ``doc/design_notes.rst``. The delay did not grow at code 111,
+       but the spread at code 111 and ss_cold reached 10 mA and stands open as
+       ``zcd_mismatch_codes`` in ``signoff/pending``.
    * - R17
      - Auto high, 10 mA, tt. The hold closes 18 % of its error each period, so a
        common-gate comparator drawing 1 uA through the held node leaves it about 1.2 V

@@ -254,3 +254,21 @@ def test_recovery_bound_needs_a_dead_time():
     facts = {"vin": (2.7, 4.2), "period": 250e-9, "vout_target": 1.8}
     with pytest.raises(datasheet.DatasheetError):
         datasheet.recovery_text(facts, {"dead_time_rise": {"values": []}}, "run X")
+
+
+# Places of rows with settings
+def test_places_of_a_swept_row():
+    spec = {"at": {"iload": [0.06, 0.1]}}
+    assert datasheet.expected_places(spec, ["tt", "ss_hot"]) == [
+        "tt iload=0.06", "tt iload=0.1", "ss_hot iload=0.06", "ss_hot iload=0.1"]
+
+
+def test_places_of_a_row_at_one_code():
+    spec = {"at": {"code0": 0, "code1": 1, "code2": 0}, "corners": ["ff_cold"]}
+    assert datasheet.expected_places(spec, ["tt"]) == ["ff_cold code0=0 code1=1 code2=0"]
+
+
+def test_corner_of_a_place_with_settings_and_sample():
+    assert datasheet.corner_of("ss_hot iload=0.06") == "ss_hot"
+    assert datasheet.corner_of("tt sample 3") == "tt"
+    assert datasheet.corner_of("ff_cold code0=1 code1=1 code2=1") == "ff_cold"

@@ -174,16 +174,27 @@ def read_csv(path, columns):
     return rows
 
 
+def at_suffixes(spec):
+    """The settings that a row's at table adds to each place, one for each point of its sweep."""
+    points = [""]
+    for key, value in spec.get("at", {}).items():
+        values = value if isinstance(value, list) else [value]
+        points = [f"{point} {key}={setting}" for point in points for setting in values]
+    return points
+
+
 def expected_places(spec, corners):
     names = spec.get("corners", corners)
     samples = spec.get("samples")
+    suffixes = at_suffixes(spec)
     if samples:
-        return [f"{corner} sample {index}" for corner in names for index in range(1, samples + 1)]
-    return list(names)
+        return [f"{corner}{suffix} sample {index}" for corner in names for suffix in suffixes
+                for index in range(1, samples + 1)]
+    return [f"{corner}{suffix}" for corner in names for suffix in suffixes]
 
 
 def corner_of(where):
-    return where.split(" sample ")[0]
+    return where.split(" sample ")[0].split(" ")[0]
 
 
 def read_signoff(path, config):

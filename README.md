@@ -32,55 +32,57 @@ them.
 
 | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
-| Efficiency at 100 mA, code 111 | at least 85 % (stretch 90 %) | 93.22 % worst, 94.30 % at tt | ff_hot worst | extracted | CI e46c1e5 |
-| Vout error at 100 mA, code 111 | at most 2 % | 0.031 % worst, 0.016 % at tt | ff_hot worst | extracted | CI e46c1e5 |
-| Light-load gain at 10 mA, 3.6 V (code 001 92.56 %, code 111 83.70 %) | at least 3 points | 8.86 points | tt | extracted | CI e46c1e5 |
-| Dead time before sw rises | 0.5 to 5 ns | 2.53 to 3.04 ns | every corner | extracted | CI e46c1e5 |
-| Dead time before sw falls | 0.5 to 5 ns | 2.73 to 3.59 ns | every corner | extracted | CI e46c1e5 |
-| Dead time before sw rises, 20 mismatch samples a corner | 0.5 to 5 ns | 2.49 to 3.10 ns | every corner | extracted | CI e46c1e5 |
-| Dead time before sw falls, 20 mismatch samples a corner | 0.5 to 5 ns | 2.68 to 3.63 ns | every corner | extracted | CI e46c1e5 |
-| Rp + Rn at code 111, routing included | at most 1.5 ohm | 1.353 ohm | ss_hot | extracted, no wire resistance | CI e46c1e5 |
-| Gate charge error from 1:2:4 (group 1 is 31.6 pC) | at most 10 % | 0.96 % | tt | extracted | CI e46c1e5 |
-| Driver, level-shifter and bias current from Vin | at most 3 mA | 0.927 mA | tt | extracted | CI e46c1e5 |
-| Leakage into sw at Vin/2, every segment off (stretch) | at most 1 uA | 0.749 uA | ff_hot (0.211 uA at ss_hot) | extracted | CI e46c1e5 |
-| Largest power-gate drive at power-up, before vddl is valid (own row) | at most 0.5 V | 0.397 V, 0.412 V with mismatch | ss_cold | extracted | CI e46c1e5 |
-| Model against transistors at 100 mA, code 111 (model 94.305 %, transistors 94.297 %) | at most 2 points | 0.0084 points | tt | model, on extracted block runs | CI e46c1e5 |
-| Worst miss of the seven-unit fit of the model's parameters (own row) | at most 5 % | 0.49 % | tt | extracted | CI e46c1e5 |
-| PFM efficiency at 1 mA, code 001 (own row) | at least 85 % | 88.62 % worst, 91.27 % at tt | ff_hot worst | extracted | CI e46c1e5 |
-| Inductor current at the NMOS turn-off in a PFM pulse (own row) | -5 to +5 mA | -1.89 to +0.58 mA | every corner | extracted | CI e46c1e5 |
-| The same, 20 mismatch samples a corner (own row) | -5 to +5 mA | -2.97 to +2.45 mA | ss_hot and ss_cold | extracted | CI e46c1e5 |
-| Sets of the zero-cross latch in 20 periods at 100 mA, dcm high (own row) | 0 | 0 | every corner | extracted | CI e46c1e5 |
+| Efficiency at 100 mA, code 111 | at least 85 % (stretch 90 %) | 93.22 % worst, 94.29 % at tt | ff_hot worst | extracted | CI d03ffe3 |
+| Vout error at 100 mA, code 111 | at most 2 % | 0.017 % worst, 0.0166 % at tt | ss_hot worst | extracted | CI d03ffe3 |
+| Light-load gain at 10 mA, 3.6 V (code 001 92.56 %, code 111 83.71 %) | at least 3 points | 8.85 points | tt | extracted | CI d03ffe3 |
+| Dead time before sw rises | 0.5 to 5 ns | 2.55 to 3.06 ns | every corner | extracted | CI d03ffe3 |
+| Dead time before sw falls | 0.5 to 5 ns | 2.71 to 3.59 ns | every corner | extracted | CI d03ffe3 |
+| Dead time before sw rises, 20 mismatch samples a corner | 0.5 to 5 ns | 2.50 to 3.10 ns | every corner | extracted | CI d03ffe3 |
+| Dead time before sw falls, 20 mismatch samples a corner | 0.5 to 5 ns | 2.66 to 3.64 ns | every corner | extracted | CI d03ffe3 |
+| Rp + Rn at code 111, routing included | at most 1.5 ohm | 1.353 ohm | ss_hot | extracted, no wire resistance | CI d03ffe3 |
+| Gate charge error from 1:2:4 | at most 10 % | 0.87 % | tt | extracted | CI d03ffe3 |
+| Driver, level-shifter and bias current from Vin | at most 3 mA | 0.928 mA | tt | extracted | CI d03ffe3 |
+| Leakage into sw at Vin/2, every segment off (stretch) | at most 1 uA | 0.749 uA | ff_hot (0.211 uA at ss_hot) | extracted | CI d03ffe3 |
+| Largest power-gate drive at power-up, before vddl is valid (own row) | at most 0.5 V | 0.397 V, 0.413 V with mismatch | ss_cold | extracted | CI d03ffe3 |
+| Model against transistors at 100 mA, code 111 | at most 2 points | 0.0088 points | tt | model, on extracted block runs | CI d03ffe3 |
+| Worst miss of the seven-unit fit of the model's parameters (own row) | at most 5 % | 0.33 % | tt | extracted | CI d03ffe3 |
+| PFM efficiency at 1 mA, code 001 (own row) | at least 85 % | 88.55 % worst, 91.22 % at tt | ff_hot worst | extracted | CI d03ffe3 |
+| Inductor current at the NMOS turn-off in a PFM pulse, code 001 (own row) | -5 to +5 mA | -0.78 to +0.68 mA | every corner | extracted | CI d03ffe3 |
+| The same at code 010 (own row) | -5 to +5 mA | -0.92 to +0.29 mA | every corner | extracted | CI d03ffe3 |
+| The same at code 111 (own row) | -5 to +5 mA | -1.21 to +0.76 mA | every corner | extracted | CI d03ffe3 |
+| The same at code 001, 20 mismatch samples a corner (own row) | -5 to +5 mA | -1.77 to +1.74 mA | ss_hot and ss_cold | extracted | CI d03ffe3 |
+| Sets of the zero-cross latch in 20 periods at 60 and 100 mA, code 111, dcm high (own row) | 0 | 0 | every corner | extracted | CI d03ffe3 |
+| Inductor valley in the same periods (own row) | at least 20 mA | 22.5 mA at 60 mA, 62.2 mA at 100 mA | ff_hot | extracted | CI d03ffe3 |
 | Model less transistors, spot checks at codes 001 and 111, 1, 10 and 100 mA | none | -1.65 to +0.63 points | tt | model and extracted | `make model-sweep` at e46c1e5 |
 
-"CI e46c1e5" is the whole `.ci/run` on a clean clone of commit e46c1e5, with an empty HOME.
-The last whole run, CI 760f539, changed only bench time-outs and documents, and gave every
-figure of the stage's configuration to the digit printed in its values table.
-The stage's configuration and the drawn blocks' configurations all ended in SIGNOFF PASS,
-except the comparator's, which ended in SIGNOFF OPEN on its three rows listed in
-`signoff/pending`. The model's sweep from 1 to 100 mA, the best code for each load and the
-figures over the corners are in the datasheet, `doc/datasheet.md`.
+"CI d03ffe3" is the whole `.ci/run` on a clean clone of commit d03ffe3, with an empty HOME.
+It was green. The stage's configuration ended in SIGNOFF PASS, and so did the configurations
+of the level shifter, the generator, the supervisor and the unit. The comparator's and the
+current sense's ended in SIGNOFF OPEN, on the rows listed in `signoff/pending`. The model
+spot checks and the datasheet's model sweep are from `make model-sweep` at e46c1e5, whose
+circuits differ from these only in the comparator. The figures over the corners are in the
+datasheet, `doc/datasheet.md`.
 
-Several locked figures moved against the previous whole run (CI 4988aa0), though each keeps
-its margin. Two changes account for them, and they were not run apart in a whole run. The
-NMOS arrays now have 0.65 um gates, which met the leakage stretch row (1.55 to 0.75 uA at
-ff_hot) and raised Rp + Rn at ss_hot from 1.224 to 1.353 ohm and group 1's gate charge from
-29.9 to 31.6 pC. The comparator, the fifth level shifter and the supervisor's lsoff path
-were added with diode emulation, and the supervisor is now drawn. Together the efficiency at
-100 mA fell from 94.57 to 94.30 % at tt and from 93.59 to 93.22 % at ff_hot, the avin current
-rose from 0.877 to 0.927 mA, the light-load gain rose from 8.56 to 8.86 points, the dead
-times moved by up to 0.09 ns, and the power-up drive at ss_cold rose from 0.386 to 0.397 V.
-The leakage attempts in `doc/design_notes.rst` give the share of the gate length alone at
-ff_hot.
+Against the previous whole run, CI e46c1e5, the locked figures moved by a few hundredths at
+most. The comparator's trip switch became seven units, its phase inputs and dcm_vb came to
+the stage's nets, and every stage bench carries it. The efficiency at 100 mA at tt went from
+94.30 to 94.29 %, the avin current from 0.927 to 0.928 mA, the light-load gain from 8.86 to
+8.85 points, and the dead times moved by up to 0.03 ns. The gate-charge error fell from 0.96
+to 0.87 %, which was not traced.
 
 ![Efficiency against load at tt, model lines and transistor spot checks](doc/datasheet_efficiency_tt.png)
 
-| Block | Area | DRC and LVS | Own rows at their corners (extracted, CI e46c1e5) |
+| Block | Area | DRC and LVS | Own rows at their corners (extracted, CI d03ffe3) |
 |---|---|---|---|
-| `vasseg_unit` | 8,529 um^2 (limit 15,000) | clean, matched | driver skew 0.072 to 0.123 ns (limit 0.3 ns) at tt, ss_hot, ff_hot and sf at 125 C, 4.2 V |
+| `vasseg_unit` | 8,529 um^2 (limit 15,000) | clean, matched | driver skew 0.035 to 0.129 ns (limit 0.3 ns) at tt, ss_hot, ff_hot, ss_cold, ff_cold and sf at 125 C, 4.2 V |
 | `vasseg_ls` | 287 um^2 | clean, matched | delay 0.38 to 2.37 ns (limit 3 ns) at tt, ss_hot, ss_cold and fs at -40 C, 1.62 V in, 4.2 V out |
-| `vasseg_dtg` | 1,949 um^2 | clean, matched | gaps 2.39 to 3.81 ns (own limits 1.0 to 4.5 ns), 10 uA at tt, ff_cold, ff_hot and sf at 125 C, 4.2 V |
-| `vasseg_sup` | 2,180 um^2 | clean, matched | ok asserts at vddl of 0.98 to 1.35 V (below 1.62 V), 0.108 to 0.254 V after the shifters work, lsoff to enb 0.55 to 1.19 ns (limit 3 ns), 0.50 to 2.71 uA idle (limit 5 uA), at tt, ss_hot, ff_hot, fs at -40 C, 4.2 V and ss at -40 C, 2.7 V |
-| `vasseg_zcd` | 4,645 um^2 | clean, matched | turn-off current -1.64 to +0.20 mA (limit 5 mA either way) at tt, ss_hot, ff_hot and sf at 125 C, 4.2 V; delay, armed and idle current open |
+| `vasseg_dtg` | 1,949 um^2 | clean, matched | gaps 2.44 to 3.86 ns (own limits 1.0 to 4.5 ns), 10 uA at tt, ff_cold, ff_hot and sf at 125 C, 4.2 V |
+| `vasseg_sup` | 2,180 um^2 | clean, matched | ok asserts at vddl of 0.98 to 1.35 V (below 1.62 V), 0.108 to 0.253 V after the shifters work, lsoff to enb 0.58 to 1.31 ns (limit 3 ns), 0.50 to 2.71 uA idle (limit 5 uA), at tt, ss_hot, ff_hot, fs at -40 C, 4.2 V and ss at -40 C, 2.7 V |
+| `vasseg_zcd` | 6,778 um^2 | clean, matched | turn-off current -1.07 to +0.81 mA at code 001 and -1.41 to +1.37 mA at code 111 (limit 5 mA either way) at tt, ss_hot, ff_hot, ff_cold and sf at 125 C, 4.2 V; delay, armed and idle current open |
+| `vasseg_isense` | 42,786 um^2 | clean, matched | up trip at code 001 -2.44 to +1.85 mV and down trip at code 111 -1.40 to +0.85 mV from the plan (limit 3 mV either way), current 4.9 to 9.7 uA with auto high (limit 10 uA) and at most 0.017 uA with auto low, at tt, ss_hot, ff_hot and ss at -40 C, 2.7 V with low passives; held error 0.02 to 1.34 mV against 1 mV, open at ff_hot |
+
+The current sense is drawn and signed off on its own, but it is not yet placed in the stage.
+It goes in with the controller logic, which reads its up and down outputs.
 
 The rows that are not met yet, and every part of the specification that is not built yet, are
 listed in `signoff/pending`, which CI prints at the end of each run. How each figure moved from
@@ -101,32 +103,42 @@ NMOS array's own vss during the NMOS interval. Its set path is armed only while 
 low, dcm_v is high and a blanking of about 10 to 13 ns has passed since phase_nb fell, and it
 draws current only in that window, from ibias through switched mirrors. When dn rises through
 the trip level, the latch sets lsoff, the supervisor raises every enb, and each NMOS gate falls
-through its unit's NOR. The trip level sits 16 to 28 mV below zero (extracted block runs), so
-that the loop's own delay of about 20 ns ends near zero current. The latch is cleared while
-phase_p is high, when phase_nb already holds every NMOS off, and dcm low only blocks new sets.
-While lsoff is set, a transmission gate of about 150 to 360 ohm holds sw at vout, so the ring
-of the inductor with the switch node dies out and every pulse starts from the same state.
-With dcm low the comparator draws nothing and the stage is the forced-PWM stage of the
-specification.
+through its unit's NOR. The latch is cleared while phase_p is high, when phase_nb already holds
+every NMOS off, and dcm low only blocks new sets. While lsoff is set, a transmission gate of
+about 150 to 360 ohm holds sw at vout, so the ring of the inductor with the switch node dies
+out and every pulse starts from the same state. With dcm low the comparator draws nothing and
+the stage is the forced-PWM stage of the specification.
+
+The trip level is set below zero so that the loop's own delay of about 20 ns ends near zero
+current. It must be the same current at every code, and the drop that a current makes across
+the array falls as 1/n with the n enabled units. So the comparator's trip switch, the 5 V
+triode NMOS in its sense path whose drop sets the level, is built as seven identical units
+grouped 1, 2 and 4 like the array. Each group conducts only while the comparator is armed and
+its group's enable from `vasseg_sup` (en_0 to en_2, the code and ok) is high, so the switch's
+resistance, and with it the level, scales as 1/n. At tt the level is -17.6 mV at code 001
+and -2.2 mV at code 111 (comparator block run in CI d03ffe3), and what the comparator adds of its own stays within 0.43 mV at
+every corner, about 1.5 mA at code 111 (the split of the two parts in `doc/design_notes.rst`).
+Because the units are triode NMOS with their gates at avin, like the array's, the trip current
+also follows Rn over the corners.
 
 In PFM the controller, here the bench, sends single pwm pulses with dcm high. The on-time is
 set from Vin for a 40 mA peak, and the pulse period is trimmed so that one pulse's charge
 carries the load at 1.8 V. With dcm high and a current that stays positive through the NMOS
 interval, the latch never sets, so in CCM the stage behaves as in forced PWM. The figures
-below are from the extracted core in CI e46c1e5.
+below are from the extracted core in CI d03ffe3.
 
 | Load | Code | Efficiency | Corner | Pulse period |
 |---|---|---|---|---|
-| 1 mA | 001 | 91.27 % | tt | 3.82 us |
-| 1 mA | 001 | 91.32 % | ss_hot | 5.41 us |
-| 1 mA | 001 | 90.00 % | ss_cold | 3.37 us |
-| 1 mA | 001 | 88.62 % | ff_hot | 3.30 us |
-| 1 mA | 001 | 93.62 % | ff_cold | 5.69 us |
-| 0.1 mA | 001 | 76.87 % | tt | 38.2 us |
-| 2 mA | 001 | 92.23 % | tt | 1.91 us |
-| 5 mA | 001 | 92.81 % | tt | 0.76 us |
-| 10 mA | 001 | 93.01 % | tt | 0.38 us |
-| 1 mA | 111 | 78.91 % | tt | 3.66 us |
+| 1 mA | 001 | 91.22 % | tt | 3.82 us |
+| 1 mA | 001 | 91.36 % | ss_hot | 5.42 us |
+| 1 mA | 001 | 89.95 % | ss_cold | 3.37 us |
+| 1 mA | 001 | 88.55 % | ff_hot | 3.30 us |
+| 1 mA | 001 | 93.59 % | ff_cold | 5.69 us |
+| 0.1 mA | 001 | 76.83 % | tt | 38.2 us |
+| 2 mA | 001 | 92.18 % | tt | 1.91 us |
+| 5 mA | 001 | 92.77 % | tt | 0.76 us |
+| 10 mA | 001 | 92.97 % | tt | 0.38 us |
+| 1 mA | 111 | 86.40 % | tt | 4.02 us |
 
 Vout stays within 0.017 % of 1.8 V at every point. In forced PWM the same 1 mA gives 63.50 % at
 code 001 and 35.71 % at code 111 (transistor spot checks of `make model-sweep` at e46c1e5). At
@@ -134,6 +146,25 @@ code 001 and 35.71 % at code 111 (transistor spot checks of `make model-sweep` a
 whatever the load is 36 uW of it at 3.6 V (arithmetic on these figures, not a separate run).
 Code 111 switches seven units' gate charge for each pulse, which is why code 001 is the code
 for PFM.
+
+The trip current is now the same at every code, and the sign-off judges it at codes 001, 010
+and 111 at every corner. In CI d03ffe3 the NMOS turned off in the third PFM pulse with -0.78
+to +0.68 mA still flowing at code 001, -0.92 to +0.29 mA at code 010 and -1.21 to +0.76 mA at
+code 111. With the single trip switch of CI e46c1e5 the same pulse left +6.9 mA at code 010 and
++18.7 mA at code 111 at tt (runs on that cell outside CI), and the body diode carried the rest
+of each pulse. PFM at 1 mA and code 111 rose from 78.91 to 86.40 % at tt between the two whole
+runs, most likely for the same reason, though the two were not run apart. In CCM with dcm
+high, buck_dcm starts code 111 at 60 mA and at 100 mA from the computed steady state and
+counts the latch's sets over 20 periods. In CI d03ffe3 it counted none at either load at any
+corner, with valleys of 22.5 to 39.8 mA at 60 mA and 62.2 to 79.5 mA at 100 mA. With the single
+trip switch the latch had set in 14 to 20 of the 20 periods at 60 mA (`signoff sim` at tt,
+ss_hot and ff_hot, outside CI).
+
+Mismatch weighs more at the higher codes, because the comparator's offset is a voltage and the
+array's resistance falls as 1/n. The mismatch row stays at code 001 (-1.77 to +1.74 mA in CI
+d03ffe3). Run once outside CI with the same 20 samples, code 010 stayed within -3.5 to +2.8 mA,
+but code 111 at ss_cold spread from -10.0 to +8.8 mA, which stands open in `signoff/pending`
+with its analysis in `doc/design_notes.rst`.
 
 ## Pins
 
@@ -241,49 +272,60 @@ vddl is valid, and the NMOS gates' drive until the supervisor's ok asserts. From
 low rightly turns the NMOS side on, before vddl has reached its valid level.
 
 The drawn blocks' own rows use `benches/ls.sp`, `benches/dtg.sp`, `benches/sup.sp`,
-`benches/zcd.sp` and `benches/unit_skew.sp`.
+`benches/zcd.sp`, `benches/unit_skew.sp` and `benches/isense.sp`.
 
 ### Bench times
 
-The whole of CI took 32.9 minutes on 8 cores in CI e46c1e5, over the 30-minute aim. The
-stage's sign-off took 26.3 minutes and the five drawn blocks' configurations 4.4 minutes
-together, of which the comparator's took 2.1 and the unit's 1.6. The times below come from
-`make times` on that run, which reads the start and end of each run folder. Each buck run is
-one single-thread ngspice process. The lightload figure is the wall time of its command,
-which runs four such processes side by side, and the pfm figure at tt is likewise six
-processes. The model bench runs its buck beside its thirteen block runs. The faults check
-reruns only the rows that its faults name, and took 1.3 minutes.
+The whole of CI took 43.0 minutes on 8 cores in CI d03ffe3, against the 30-minute aim, and
+its processes used 274.5 CPU-minutes (the `time` of the whole run). So on 8 cores no order of
+the runs can bring it under about 34 minutes, and on 2 cores it would need well over two hours,
+past CI's 120-minute cutoff. That last figure is arithmetic on this run, not a run on such a
+machine. Both stand in `signoff/pending` as `ci_time`.
 
-The last whole run, CI 760f539 with the same circuits and longer time-outs, took 45.3 minutes,
-of which the stage's sign-off took 36.1 minutes. Its benches ran 1.0 to 1.7 times slower than
-in CI e46c1e5, and the drawn blocks' configurations, which run no command bench, 1.3 to 1.7
-times. The cause was not traced. Both runs miss the 30-minute aim.
+On 8 cores or more, `.ci/run` runs the drawn blocks' configurations one after another beside
+the stage's, two cores' worth, because the stage's run leaves cores idle while its longest runs
+finish. The stage's sign-off took 34.3 minutes, and the blocks' 40.8 minutes (the unit's 12.8,
+the current sense's 11.9, the comparator's 8.4, the generator's 7.0 and the shifter's and the
+supervisor's under a minute together), so the blocks ended last. The faults check reruns only
+the rows that its faults name, and took 2.7 minutes.
 
-The benches of diode emulation and PFM added about 53 minutes of run time (buck_dcm 20.1,
-zcd_pulse 17.3 and pfm 15.3), and powerup, now with dcm high, grew from 11.5 to 18.7. The
-bench that breaks the aim is buck_dcm, whose five runs (5.0 minutes the longest) each trim
-the forced-PWM steady state again before their 20 periods. The runs add up to about 180
-minutes of run time, more with the side-by-side processes, so on a 2-core machine the whole
-run should take well over an hour and a half. That is an estimate from these times, not a run
-on such a machine.
+`make times` reads the start and end of each run folder. A command bench counts once as a run
+and once for each ngspice process that it starts, so the lightload bench's four codes side by
+side count four times in the process column. The table is its output on CI d03ffe3.
 
-| Bench | Runs | Sum of run times (min) | Longest run (min) |
-|---|---|---|---|
-| buck | 5 | 62.1 | 14.4 |
-| deadtime | 105 | 23.5 | 0.4 |
-| buck_dcm | 5 | 20.1 | 5.0 |
-| powerup | 45 | 18.7 | 0.8 |
-| zcd_pulse | 45 | 17.3 | 0.8 |
-| pfm | 5 | 15.3 (six processes at tt) | 6.6 |
-| lightload | 1 | 11.8 (four processes) | 11.8 |
-| model | 1 | 9.4 (the buck with the block runs beside it) | 9.4 |
-| current | 1 | 1.4 | 1.4 |
-| gatecharge | 1 | 1.0 | 1.0 |
-| model_parameters | 1 | 0.9 (thirteen processes) | 0.9 |
-| ron | 1 | 0.2 | 0.2 |
-| leakage | 2 | 0.2 | 0.1 |
-| unit_skew (vasseg_unit) | 4 | 5.6 | 1.4 |
-| zcd (vasseg_zcd) | 4 | 7.5 | 2.1 |
+| Bench | Runs | Processes | Sum of run times (min) | Sum of process times (min) | Longest run (min) |
+|---|---|---|---|---|---|
+| buck | 5 | 5 | 79.9 | 79.9 | 17.9 |
+| lightload | 1 | 4 | 15.3 | 59.5 | 15.3 |
+| pfm | 5 | 20 | 25.4 | 40.9 | 11.0 |
+| zcd_pulse | 55 | 55 | 34.4 | 34.4 | 1.2 |
+| deadtime | 105 | 105 | 32.1 | 32.1 | 0.6 |
+| powerup | 45 | 45 | 26.2 | 26.2 | 1.6 |
+| model | 1 | 14 | 13.0 | 18.4 | 13.0 |
+| buck_dcm | 10 | 10 | 14.9 | 14.9 | 1.8 |
+| model_parameters | 1 | 13 | 1.5 | 8.9 | 1.5 |
+| current | 1 | 1 | 1.6 | 1.6 | 1.6 |
+| gatecharge | 1 | 1 | 1.3 | 1.3 | 1.3 |
+| ron | 1 | 1 | 0.4 | 0.4 | 0.4 |
+| leakage | 2 | 2 | 0.3 | 0.3 | 0.2 |
+| unit_skew (vasseg_unit) | 6 | 6 | 24.8 | 24.8 | 5.7 |
+| isense (vasseg_isense) | 4 | 4 | 18.1 | 18.1 | 6.2 |
+| zcd (vasseg_zcd) | 5 | 5 | 14.5 | 14.5 | 3.2 |
+| dtg (vasseg_dtg) | 4 | 4 | 13.8 | 13.8 | 3.9 |
+| ls (vasseg_ls) | 4 | 4 | 0.6 | 0.6 | 0.3 |
+| sup (vasseg_sup) | 5 | 5 | 0.4 | 0.4 | 0.1 |
+| total | 261 | 304 | 318.6 | 390.9 | 17.9 |
+
+Run times include waiting for a core, so the process sum is more than the CPU time. Against
+CI e46c1e5 (32.9 minutes, about 250 run-minutes), buck_dcm fell from 20.1 to 14.9 run-minutes
+although it now runs two loads, because it starts from the computed steady state instead of a
+forced-PWM trim, and the trim runs of buck, lightload and pfm now take steps of up to 2 ns.
+What grew is the new rows and benches. zcd_pulse doubled with its rows at codes 010 and 111,
+the unit's and the generator's benches now drive the next stages' real input devices instead
+of capacitors (unit_skew from 5.6 to 24.8 run-minutes), the comparator's bench runs five copies
+instead of three, and the current sense is new. No bench alone breaks the aim. The largest
+shares are buck, whose longest run alone takes 17.9 minutes, and the lightload and pfm benches
+with their side-by-side processes.
 
 ## Model
 
