@@ -1196,15 +1196,15 @@ Turn-off at the crossings
 
 ``make crossings`` runs ``benches/zcd.sp`` on the schematic at the seven crossings of
 ``doc/crossings.rst`` (run at f06a80e with ``--jobs 8``, outside CI). There the NMOS turned off
-early at code 111, with current still flowing, +4.79 mA at tt and +5.93, +6.89 and +9.91 mA at ff_hot_2v7,
-ff_passives_high and sf_hot_4v2, against +0.15 mA at tt and +1.37 mA at sf_hot on the
-extracted cell. At code 001 the same runs gave +1.5 to +3.8 mA. The schematic has none of the
-cell's wiring, so its loop is about 6 ns faster (delay 14 ns at tt against 20.5 ns extracted),
-and the current falls at Vout/L, about 0.38 mA/ns at every code, so a faster loop turns the
-NMOS off earlier, with more current left. The trip level was set on the extracted cell, which is what the stage uses and what
-sign-off judges, so we left it. The crossings' budget column shows these as misses, and the
-code-111 misses are a reason to read the extracted cell at sf_hot with mismatch when the
-comparator is next changed.
+early at code 111, with current still flowing, +4.79 mA at tt and +5.93, +6.89 and +9.91 mA at
+ff_hot_2v7, ff_passives_high and sf_hot_4v2, against +0.15 mA at tt and +1.37 mA at sf_hot on
+the extracted cell. At code 001 the same runs gave +1.5 to +3.8 mA. The schematic has none of
+the cell's wiring, so its loop is about 6 ns faster (delay 14 ns at tt against 20.5 ns
+extracted), and the current falls at Vout/L, about 0.38 mA/ns at every code, so a faster loop
+turns the NMOS off earlier, with more current left. The trip level was set on the extracted
+cell, which is what the stage uses and what sign-off judges, so we left it. The crossings'
+budget column shows these as misses, and the code-111 misses are a reason to read the extracted
+cell at sf_hot with mismatch when the comparator is next changed.
 
 Armed and idle currents
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -56,7 +56,8 @@ them.
 | Model less transistors, spot checks at codes 001 and 111, 1, 10 and 100 mA | none | -1.65 to +0.63 points | tt | model and extracted | `make model-sweep` at e46c1e5 |
 
 "CI d03ffe3" is the whole `.ci/run` on a clean clone of commit d03ffe3, with an empty HOME.
-It was green. The stage's configuration ended in SIGNOFF PASS, and so did the configurations
+It was green, and so was the later CI ef64ce9, which changed only documents and the order of
+the runs and gave every figure again. The stage's configuration ended in SIGNOFF PASS, and so did the configurations
 of the level shifter, the generator, the supervisor and the unit. The comparator's and the
 current sense's ended in SIGNOFF OPEN, on the rows listed in `signoff/pending`. The model
 spot checks and the datasheet's model sweep are from `make model-sweep` at e46c1e5, whose
@@ -276,56 +277,59 @@ The drawn blocks' own rows use `benches/ls.sp`, `benches/dtg.sp`, `benches/sup.s
 
 ### Bench times
 
-The whole of CI took 43.0 minutes on 8 cores in CI d03ffe3, against the 30-minute aim, and
-its processes used 274.5 CPU-minutes (the `time` of the whole run). So on 8 cores no order of
-the runs can bring it under about 34 minutes, and on 2 cores it would need well over two hours,
-past CI's 120-minute cutoff. That last figure is arithmetic on this run, not a run on such a
-machine. Both stand in `signoff/pending` as `ci_time`.
+The whole of CI took 41.6 minutes on 8 cores in CI ef64ce9, against the 30-minute aim, and its
+processes used 292 CPU-minutes (the `time` of the whole run, 274.5 in CI d03ffe3). So on 8
+cores no order of the runs can bring it much under 35 minutes, and on 2 cores it would need
+well over two hours, past CI's 120-minute cutoff. That last figure is arithmetic on these runs,
+not a run on such a machine. Both stand in `signoff/pending` as `ci_time`. CI ef64ce9 differs
+from CI d03ffe3 only in documents and in running the blocks three cores' worth, and it gave
+every figure of every configuration again, to the digit printed.
 
 On 8 cores or more, `.ci/run` runs the drawn blocks' configurations one after another beside
-the stage's, two cores' worth, because the stage's run leaves cores idle while its longest runs
-finish. The stage's sign-off took 34.3 minutes, and the blocks' 40.8 minutes (the unit's 12.8,
-the current sense's 11.9, the comparator's 8.4, the generator's 7.0 and the shifter's and the
-supervisor's under a minute together), so the blocks ended last. The faults check reruns only
-the rows that its faults name, and took 2.7 minutes.
+the stage's, three cores' worth, because the stage's run leaves cores idle while its longest
+runs finish. In CI ef64ce9 the stage's sign-off took 37.2 minutes and the blocks' 39.2 minutes
+(the unit's 11.3, the current sense's 10.6, the comparator's 8.8, the generator's 8.1 and the
+shifter's and the supervisor's under a minute together). With two cores' worth in CI d03ffe3
+they took 40.8 minutes beside a stage of 34.3, and the whole run 43.0. The faults check reruns
+only the rows that its faults name, and took 3.0 minutes.
 
 `make times` reads the start and end of each run folder. A command bench counts once as a run
 and once for each ngspice process that it starts, so the lightload bench's four codes side by
-side count four times in the process column. The table is its output on CI d03ffe3.
+side count four times in the process column. The table is its output on CI ef64ce9.
 
 | Bench | Runs | Processes | Sum of run times (min) | Sum of process times (min) | Longest run (min) |
 |---|---|---|---|---|---|
-| buck | 5 | 5 | 79.9 | 79.9 | 17.9 |
-| lightload | 1 | 4 | 15.3 | 59.5 | 15.3 |
-| pfm | 5 | 20 | 25.4 | 40.9 | 11.0 |
-| zcd_pulse | 55 | 55 | 34.4 | 34.4 | 1.2 |
-| deadtime | 105 | 105 | 32.1 | 32.1 | 0.6 |
-| powerup | 45 | 45 | 26.2 | 26.2 | 1.6 |
-| model | 1 | 14 | 13.0 | 18.4 | 13.0 |
-| buck_dcm | 10 | 10 | 14.9 | 14.9 | 1.8 |
-| model_parameters | 1 | 13 | 1.5 | 8.9 | 1.5 |
-| current | 1 | 1 | 1.6 | 1.6 | 1.6 |
-| gatecharge | 1 | 1 | 1.3 | 1.3 | 1.3 |
-| ron | 1 | 1 | 0.4 | 0.4 | 0.4 |
-| leakage | 2 | 2 | 0.3 | 0.3 | 0.2 |
-| unit_skew (vasseg_unit) | 6 | 6 | 24.8 | 24.8 | 5.7 |
-| isense (vasseg_isense) | 4 | 4 | 18.1 | 18.1 | 6.2 |
-| zcd (vasseg_zcd) | 5 | 5 | 14.5 | 14.5 | 3.2 |
-| dtg (vasseg_dtg) | 4 | 4 | 13.8 | 13.8 | 3.9 |
-| ls (vasseg_ls) | 4 | 4 | 0.6 | 0.6 | 0.3 |
+| buck | 5 | 5 | 80.8 | 80.8 | 18.1 |
+| lightload | 1 | 4 | 15.6 | 59.4 | 15.6 |
+| pfm | 5 | 20 | 28.8 | 45.0 | 12.6 |
+| zcd_pulse | 55 | 55 | 42.4 | 42.4 | 1.4 |
+| deadtime | 105 | 105 | 31.8 | 31.8 | 0.6 |
+| powerup | 45 | 45 | 30.9 | 30.9 | 1.4 |
+| model | 1 | 14 | 15.3 | 21.6 | 15.3 |
+| buck_dcm | 10 | 10 | 15.4 | 15.4 | 1.9 |
+| model_parameters | 1 | 13 | 1.5 | 8.5 | 1.5 |
+| current | 1 | 1 | 1.8 | 1.8 | 1.8 |
+| gatecharge | 1 | 1 | 1.5 | 1.5 | 1.5 |
+| ron | 1 | 1 | 0.3 | 0.3 | 0.3 |
+| leakage | 2 | 2 | 0.4 | 0.4 | 0.3 |
+| unit_skew (vasseg_unit) | 6 | 6 | 31.1 | 31.1 | 6.0 |
+| zcd (vasseg_zcd) | 5 | 5 | 22.6 | 22.6 | 5.5 |
+| isense (vasseg_isense) | 4 | 4 | 20.8 | 20.8 | 6.8 |
+| dtg (vasseg_dtg) | 4 | 4 | 15.9 | 15.9 | 4.4 |
+| ls (vasseg_ls) | 4 | 4 | 0.7 | 0.7 | 0.3 |
 | sup (vasseg_sup) | 5 | 5 | 0.4 | 0.4 | 0.1 |
-| total | 261 | 304 | 318.6 | 390.9 | 17.9 |
+| total | 261 | 304 | 358.0 | 431.2 | 18.1 |
 
-Run times include waiting for a core, so the process sum is more than the CPU time. Against
-CI e46c1e5 (32.9 minutes, about 250 run-minutes), buck_dcm fell from 20.1 to 14.9 run-minutes
-although it now runs two loads, because it starts from the computed steady state instead of a
-forced-PWM trim, and the trim runs of buck, lightload and pfm now take steps of up to 2 ns.
-What grew is the new rows and benches. zcd_pulse doubled with its rows at codes 010 and 111,
-the unit's and the generator's benches now drive the next stages' real input devices instead
-of capacitors (unit_skew from 5.6 to 24.8 run-minutes), the comparator's bench runs five copies
-instead of three, and the current sense is new. No bench alone breaks the aim. The largest
-shares are buck, whose longest run alone takes 17.9 minutes, and the lightload and pfm benches
-with their side-by-side processes.
+Run times include waiting for a core, so the process sum is more than the CPU time, and it
+grows with the load on the machine. Against CI e46c1e5 (32.9 minutes, about 250 run-minutes),
+buck_dcm fell from 20.1 to 15.4 run-minutes although it now runs two loads, because it starts
+from the computed steady state instead of a forced-PWM trim, and the trim runs of buck,
+lightload and pfm now take steps of up to 2 ns. What grew is the new rows and benches.
+zcd_pulse more than doubled with its rows at codes 010 and 111, the unit's and the generator's
+benches now drive the next stages' real input devices instead of capacitors (unit_skew from 5.6
+to 31.1 run-minutes), the comparator's bench runs five copies instead of three, and the current
+sense is new. No bench alone breaks the aim. The largest shares are buck, whose longest run
+alone takes 18.1 minutes, and the lightload and pfm benches with their side-by-side processes.
 
 ## Model
 
