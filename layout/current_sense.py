@@ -6,8 +6,9 @@ import re
 import gdstk
 
 from drawing import (
-    LI, LICON, M1, M2, M3, MCON, NPC, POLY, PSDM, RISER_PAD, RISER_SPACE, ROOT, VIA_PAD, WELL_SPACE, DeviceRow,
-    channel_gap, cut_array, hvi_over, place_risers, port_label, rect, via_stack)
+    LI, LICON, M1, M2, M3, MCON, NPC, POLY, PSDM, RISER_PAD, ROOT, VIA_PAD, WELL_SPACE, DeviceRow,
+    channel_gap, cut_array, hvi_over, pack_tracks, place_risers, port_label, rect, riser_positions,
+    stub_spans, via_stack)
 
 # Poly resistor marker and precision resistor implant
 POLYRES, RPM = (66, 13), (86, 20)
@@ -45,9 +46,6 @@ PORTS = ["dp", "pwm_v", "phase_p", "en0", "en1", "en2", "auto_v", "ibias", "up",
 
 # Inner nets that benches probe
 PROBES = ["held", "sampled"]
-
-# Room between two nets on one track line, pads included
-TRACK_GAP = 1.0
 
 # Resistor strips: 0.35 um poly, a 2.08 um contact head at each end, one strip every 1.0 um
 STRIP_WIDTH = 0.35
@@ -269,30 +267,6 @@ def place(cell, n_tracks, p_tracks):
     return nrow, prow
 
 
-def spans(row, rails):
-    """x extent of every net's stubs in a row, the rails left out."""
-    found = {}
-    for net, x, _, _, _ in row.stubs:
-        if net not in rails:
-            low, high = found.get(net, (x, x))
-            found[net] = (min(low, x), max(high, x))
-    return found
-
-
-def pack(extents):
-    """Track lines for the nets, each line holding nets whose extents keep TRACK_GAP apart."""
-    lines = []
-    for net, (low, high) in sorted(extents.items(), key=lambda item: item[1][0]):
-        for line in lines:
-            if low - line["end"] >= TRACK_GAP:
-                line["nets"].append(net)
-                line["end"] = high
-                break
-        else:
-            lines.append({"nets": [net], "end": high})
-    return [" ".join(line["nets"]) for line in lines]
-
-
 def widen(extents, net, x):
     low, high = extents.get(net, (x, x))
     extents[net] = (min(low, x), max(high, x))
@@ -304,7 +278,7 @@ def draw():
 
     # A first placement in a scratch cell gives the stub positions for the bank and the tracks.
     scratch_n, scratch_p = place(gdstk.Cell("scratch"), [], [])
-    n_nets, p_nets = spans(scratch_n, {"vss"}), spans(scratch_p, {"avin", "vddl"})
+    n_nets, p_nets = stub_spans(scratch_n, {"vss"}), stub_spans(scratch_p, {"avin", "vddl"})
     leaving = [net for net in strips_nets(strips) if net in n_nets or net in p_nets]
     bank = Bank(strips, order, scratch_p.segments[0]["x0"] + 0.5, leaving)
 
@@ -324,9 +298,9 @@ def draw():
     # keep an empty line from the switching tracks, because 0.1 fF from sample_b to sampled moves
     # the held node by about 1 mV at 4.2 V.
     n_all = {**n_nets, **joined}
-    n_tracks = ["ibias", "", "held", ""] + pack({net: span for net, span in n_all.items()
+    n_tracks = ["ibias", "", "held", ""] + pack_tracks({net: span for net, span in n_all.items()
                                                  if net not in ("ibias", "held")})
-    p_tracks = ["sampled", ""] + pack({net: span for net, span in {**p_nets, **joined}.items()
+    p_tracks = ["sampled", ""] + pack_tracks({net: span for net, span in {**p_nets, **joined}.items()
                                        if net != "sampled"})
 
     cell = gdstk.Cell("vasseg_isense")
@@ -362,22 +336,6 @@ def draw():
     port_label(cell, *nrow.segments[0]["rail_box"], "vss", "m1")
     hvi_over(cell)
     return cell
-
-
-def riser_positions(lower, upper, nets, taken):
-    """The x of each net's riser, found as place_risers finds it."""
-    placed = list(taken)
-    where = {}
-    for net in nets:
-        a, b = lower.channel_span(net), upper.channel_span(net)
-        middle = (max(a[0], b[0]) + min(a[1], b[1])) / 2
-        for step in range(2000):
-            x = round((middle + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1)) * 200) / 200
-            if all(abs(x - p) >= RISER_SPACE for p in placed):
-                break
-        placed.append(x)
-        where[net] = x
-    return where
 
 
 def strips_nets(strips):

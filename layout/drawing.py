@@ -261,6 +261,8 @@ CHANNEL_SPACE = 0.6
 VIA_PAD = 0.32
 RISER_PAD = 0.37
 RISER_SPACE = 0.8
+# Room between two nets on one track line, pads included
+TRACK_GAP = 1.0
 
 
 def length(nf, l):
@@ -473,8 +475,8 @@ def riser(cell, lower, upper, net, x):
     rect(cell, M3, x - h, y0 - h, x + h, y1 + h)
 
 
-def place_risers(cell, lower, upper, nets, taken=()):
-    """Put each net's riser near the middle of the overlap of its two channel spans, clear of every other riser."""
+def riser_positions(lower, upper, nets, taken=()):
+    """Each net's riser x, near the middle of the overlap of its two channel spans, clear of every other riser."""
     placed = list(taken)
     where = {}
     for net in nets:
@@ -486,5 +488,35 @@ def place_risers(cell, lower, upper, nets, taken=()):
                 break
         placed.append(x)
         where[net] = x
+    return where
+
+
+def place_risers(cell, lower, upper, nets, taken=()):
+    where = riser_positions(lower, upper, nets, taken)
+    for net, x in where.items():
         riser(cell, lower, upper, net, x)
     return where
+
+
+def stub_spans(row, rails):
+    """x extent of every net's stubs in a row, the rails left out."""
+    found = {}
+    for net, x, _, _, _ in row.stubs:
+        if net not in rails:
+            low, high = found.get(net, (x, x))
+            found[net] = (min(low, x), max(high, x))
+    return found
+
+
+def pack_tracks(extents):
+    """Track lines for the nets, each line holding nets whose extents keep TRACK_GAP apart."""
+    lines = []
+    for net, (low, high) in sorted(extents.items(), key=lambda item: item[1][0]):
+        for line in lines:
+            if low - line["end"] >= TRACK_GAP:
+                line["nets"].append(net)
+                line["end"] = high
+                break
+        else:
+            lines.append({"nets": [net], "end": high})
+    return [" ".join(line["nets"]) for line in lines]

@@ -6,8 +6,8 @@ import re
 import gdstk
 
 from drawing import (
-    M3, RISER_PAD, ROOT, DeviceRow, channel_gap, hvi_over, place_risers, port_label,
-    rect, via_stack)
+    M3, RISER_PAD, ROOT, DeviceRow, channel_gap, hvi_over, pack_tracks, place_risers, port_label,
+    rect, stub_spans, via_stack)
 
 SCHEMATIC = os.path.join(ROOT, "cells", "vasseg_zcd.spice")
 
@@ -46,9 +46,6 @@ DUMMY = ("vss", "vss", "vss", 7.5, 1.5, 1)
 PORTS = ["sense", "sense_ref", "phase_p", "phase_nb", "dcm_v", "dcm_vb", "en0", "en1", "en2", "ibias",
          "sw", "vout", "lsoff"]
 
-# Room between two nets on one track line, pads included
-TRACK_GAP = 1.0
-
 
 def schematic_devices():
     """Drain, gate, source, w, l and nf of each device of the cell, by name without the X."""
@@ -82,36 +79,12 @@ def place(cell, n_tracks, p_tracks):
     return nrow, prow
 
 
-def spans(row, rail):
-    """x extent of every net's stubs in a row, the rail left out."""
-    found = {}
-    for net, x, _, _, _ in row.stubs:
-        if net != rail:
-            low, high = found.get(net, (x, x))
-            found[net] = (min(low, x), max(high, x))
-    return found
-
-
-def pack(extents):
-    """Track lines for the nets, each line holding nets whose extents keep TRACK_GAP apart."""
-    lines = []
-    for net, (low, high) in sorted(extents.items(), key=lambda item: item[1][0]):
-        for line in lines:
-            if low - line["end"] >= TRACK_GAP:
-                line["nets"].append(net)
-                line["end"] = high
-                break
-        else:
-            lines.append({"nets": [net], "end": high})
-    return [" ".join(line["nets"]) for line in lines]
-
-
 def draw():
     # A first placement in a scratch cell gives the stub positions for packing the tracks.
     # avin is also a net of the NMOS row, where out1_preset's drain takes it, and its track
     # runs to a riser at the left end of the PMOS rail.
     scratch_n, scratch_p = place(gdstk.Cell("scratch"), [], [])
-    n_nets, p_nets = spans(scratch_n, "vss"), spans(scratch_p, "avin")
+    n_nets, p_nets = stub_spans(scratch_n, {"vss"}), stub_spans(scratch_p, {"avin"})
     x = scratch_p.segments[0]["x0"] + RISER_PAD / 2 + 0.2
     n_nets["avin"] = (x, n_nets["avin"][1])
     shared = [net for net in n_nets if net in p_nets]
@@ -120,8 +93,8 @@ def draw():
     # ibias has a line of its own with an empty one beside it, because every gate on it loads
     # the generator's bias and a switching track alongside would kick it.
     n_all = {**n_nets, **joined}
-    n_tracks = ["ibias", ""] + pack({net: span for net, span in n_all.items() if net != "ibias"})
-    p_tracks = pack({**p_nets, **joined})
+    n_tracks = ["ibias", ""] + pack_tracks({net: span for net, span in n_all.items() if net != "ibias"})
+    p_tracks = pack_tracks({**p_nets, **joined})
 
     cell = gdstk.Cell("vasseg_zcd")
     nrow, prow = place(cell, n_tracks, p_tracks)
