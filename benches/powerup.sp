@@ -90,7 +90,8 @@ foreach unit 1 2 3 4 5 6 7
 end
 
 * NMOS drive until ok asserts
-* From then on pwm low turns the NMOS side on as it should, even before vddl is valid.
+* From then on pwm low turns the NMOS side on, even before vddl is valid, unless the
+* zero-cross latch came up set. A set latch holds every NMOS off until the first pwm pulse.
 let gate_on_n_v = 0
 foreach unit 1 2 3 4 5 6 7
   let drive_n = vecmax(v(xstage.xunit{$unit}.gate_n)*before_ok)

@@ -700,6 +700,10 @@ def write_datasheet(context):
     out.append(table(["Parameter", "Where", "Min", "Typ", "Max", "Unit", "Limit", "Status", "From"],
                      characteristic_rows))
     out.append("")
+    out.append("The leakage row holds with the zero-cross latch clear, as it is after a pwm pulse, because its "
+               "bench reads the currents with pwm low after such a pulse and with vout open. While the latch "
+               "is set, the anti-ring switch joins sw to vout.")
+    out.append("")
     out.append(recovery_text(facts, by_name, run))
     out.append("")
 
@@ -791,9 +795,12 @@ def write_datasheet(context):
     out.append("## Gate charge against Vin")
     out.append("")
     out.append("The charge is what avin delivers in one period, at tt and 27 C, from block runs on the "
-               f"{label} ({parameters_label}). At code 000 every segment is off, "
-               "so that column holds the bias current over one period and the charge of the shifters, the "
-               "generator, the supervisor and the phase lines.")
+               f"{label} ({parameters_label}). At every code, code 000 included, 100 mA is drawn from sw by "
+               "a constant sink in place of the filter. At code 000 every segment is off and the sink holds "
+               "sw on the NMOS body diodes for the whole period, so that column holds more than the bias "
+               "current over one period and the charge of the shifters, the generator, the supervisor and "
+               "the phase lines. In a buck with the filter, the inductor's current dies out at code 000 and "
+               "sw no longer sits below ground, so code 000 draws less there than here.")
     out.append("")
     gate_rows = []
     for row in against_vin:
@@ -807,7 +814,8 @@ def write_datasheet(context):
     out.append("")
     gate_row = by_name["gate_charge_ratio"]
     out.append(f"The sign-off row on the 1:2:4 ratio gives {number(row_figures(gate_row)[2])} % at tt against at "
-               f"most {number(gate_row['spec']['max'])} % ({run}).")
+               f"most {number(gate_row['spec']['max'])} % ({run}). Its bench takes codes 000, 001, 010 and 100 "
+               "with the same sink.")
     out.append("")
 
     # Power-up
@@ -816,7 +824,9 @@ def write_datasheet(context):
     out.append("pvin and avin ramp in 10 us with vddl at 0, then vddl ramps in 50 us, with pwm low and code "
                "111. The figure is the largest drive of any power gate from its off rail, taken over the "
                "whole window until vddl is valid for the PMOS gates and until the supervisor's ok asserts "
-               f"for the NMOS gates. Every figure comes from sign-off ({run}), on the {label}.")
+               "for the NMOS gates. Once ok asserts, pwm low turns the NMOS side on, unless the zero-cross "
+               "latch came up set, which holds every NMOS off and joins sw to vout until the first pwm pulse "
+               f"clears it. Every figure comes from sign-off ({run}), on the {label}.")
     out.append("")
     nominal = by_name["powerup"]
     mismatch = by_name["powerup_mismatch"]

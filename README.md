@@ -42,7 +42,7 @@ them.
 | Rp + Rn at code 111, routing included | at most 1.5 ohm | 1.353 ohm | ss_hot | extracted, no wire resistance | CI d03ffe3 |
 | Gate charge error from 1:2:4 | at most 10 % | 0.87 % | tt | extracted | CI d03ffe3 |
 | Driver, level-shifter and bias current from Vin | at most 3 mA | 0.928 mA | tt | extracted | CI d03ffe3 |
-| Leakage into sw at Vin/2, every segment off (stretch) | at most 1 uA | 0.749 uA | ff_hot (0.211 uA at ss_hot) | extracted | CI d03ffe3 |
+| Leakage into sw at Vin/2, every segment off, zero-cross latch clear after a pwm pulse (stretch; a set latch joins sw to vout through the anti-ring switch) | at most 1 uA | 0.749 uA | ff_hot (0.211 uA at ss_hot) | extracted | CI d03ffe3 |
 | Largest power-gate drive at power-up, before vddl is valid (own row) | at most 0.5 V | 0.397 V, 0.413 V with mismatch | ss_cold | extracted | CI d03ffe3 |
 | Model against transistors at 100 mA, code 111 | at most 2 points | 0.0088 points | tt | model, on extracted block runs | CI d03ffe3 |
 | Worst miss of the seven-unit fit of the model's parameters (own row) | at most 5 % | 0.33 % | tt | extracted | CI d03ffe3 |
@@ -256,9 +256,9 @@ as four single-thread ngspice processes side by side.
 | lightload | gain_pts, with each code's efficiency | codes 111, 001, 010, 011 at 10 mA and 3.6 V |
 | deadtime | rise_ns, fall_ns (shortest and longest over the units), gap_rise_ns, gap_fall_ns | code 111, 100 mA, third period |
 | ron | rp_ohm, rn_ohm, total_ohm | code 111, 100 mA drawn out of sw |
-| gatecharge | ratio_error_pct | avin charge per period at codes 000, 001, 010, 100 |
+| gatecharge | ratio_error_pct | avin charge per period at codes 000, 001, 010, 100, each with 100 mA drawn from sw by a constant sink in place of the filter |
 | current | vin_ma | mean avin current over 20 periods, code 111, 100 mA |
-| leakage | switch_ua, pvin_ua, vss_ua | code 000, sw held at Vin/2 |
+| leakage | switch_ua, pvin_ua, vss_ua | code 000, sw held at Vin/2 and vout open, read with pwm low after a pwm pulse has cleared the zero-cross latch |
 | powerup | gate_on_v, en_early_v | pvin and avin ramp in 10 us with vddl at 0, then vddl ramps in 50 us, pwm low, code 111 |
 | model_parameters | the model's parameters, and unit_fit_pct for the own row model_units | thirteen block runs, listed under Model below |
 | model | error_pts, with both efficiencies and every parameter | the model_parameters runs and the buck at 100 mA, code 111, side by side, then the model |
@@ -270,7 +270,11 @@ as four single-thread ngspice processes side by side.
 The powerup bench runs with dcm high, because the zero-cross latch comes up in either state.
 It takes the PMOS gates' drive (pvin less the gate) over the whole window until
 vddl is valid, and the NMOS gates' drive until the supervisor's ok asserts. From then on pwm
-low rightly turns the NMOS side on, before vddl has reached its valid level.
+low turns the NMOS side on, before vddl has reached its valid level, unless the zero-cross
+latch came up set. The latch has no power-on reset, and only phase_p high clears it. A set
+latch holds every NMOS off and joins sw to vout through the anti-ring switch until the first
+pwm pulse clears it, and from then on the stage switches normally. The bench does not judge
+the NMOS gates after ok asserts, so it does not show this state.
 
 The drawn blocks' own rows use `benches/ls.sp`, `benches/dtg.sp`, `benches/sup.sp`,
 `benches/zcd.sp`, `benches/unit_skew.sp` and `benches/isense.sp`.
@@ -354,7 +358,7 @@ single-thread ngspice runs of the stage at the corner given, six at a time.
 | Parameter | Run |
 |---|---|
 | rp_route, rp_unit, rn_route, rn_unit | Rp and Rn at codes 001, 010, 100 and 111 with 14.3 mA a unit drawn out of sw, fitted to route + unit/n |
-| q_base, q_unit, q_logic_base, q_logic_unit | avin and vddl charge per period at codes 000, 001, 010, 100 and 111 while switching at 100 mA, fitted to base + n unit |
+| q_base, q_unit, q_logic_base, q_logic_unit | avin and vddl charge per period at codes 000, 001, 010, 100 and 111 while switching, with 100 mA drawn from sw by a constant sink, fitted to base + n unit |
 | i_bias, i_logic | avin and vddl current with pwm held low at code 000 |
 | sw_charge table | C-V sweep of sw at code 000, up and down in 300 ns each |
 | dead_rise, dead_fall, edge_p, edge_n | gate crossings at code 111, 100 mA, mean over the seven units |
