@@ -62,7 +62,9 @@ of the level shifter, the generator, the supervisor and the unit. The comparator
 current sense's ended in SIGNOFF OPEN, on the rows listed in `signoff/pending`. The model
 spot checks and the datasheet's model sweep are from `make model-sweep` at e46c1e5, whose
 circuits differ from these only in the comparator. The figures over the corners are in the
-datasheet, `doc/datasheet.md`.
+datasheet, `doc/datasheet.md`, which is written from CI eb19c6c. That is the same whole run
+on commit eb19c6c, which changed only documents and a comment. It was green with the same
+verdicts and gave every figure of the datasheet again, to the digit printed.
 
 Against the previous whole run, CI e46c1e5, the locked figures moved by a few hundredths at
 most. The comparator's trip switch became seven units, its phase inputs and dcm_vb came to
